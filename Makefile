@@ -1,18 +1,20 @@
 cosim_dir := build/sequencer
 cosim_lib := $(cosim_dir)/sequencer_cosim.so
 rtl := rtl/sequencer.sv rtl/sequencer_cosim.sv
-include_dir := benches/include
+generated := build/include
 
-netlists := cells/row.spice cells/array.spice cells/macro.spice cells/decoder.spice
-states := $(include_dir)/state_xarray.spice $(include_dir)/state_xmacro.spice \
-	$(include_dir)/state_access.spice $(include_dir)/state_xrow.spice
-stimuli := $(include_dir)/stimulus_macro.spice $(include_dir)/stimulus_march_ends.spice \
-	$(include_dir)/stimulus_power.spice $(include_dir)/stimulus_retention.spice
+netlists := cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice \
+	cells/macro_schematic.spice cells/decoder.spice
+states := $(generated)/state_macro_schematic.spice $(generated)/state_macro.spice \
+	$(generated)/state_access.spice $(generated)/state_array.spice $(generated)/state_row.spice
+stimuli := $(foreach bench,macro march_ends power retention,$(generated)/stimulus_$(bench).spice)
+layout_gds := build/layout/array.gds
+magic := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists unit-tests test footer-sweep macro clean
+.PHONY: all netlists unit-tests test footer-sweep macro clean crossings worst-pattern layout
 
-all: $(cosim_lib) netlists
+all: $(cosim_lib) netlists $(layout_gds)
 
 netlists: $(netlists) $(states) $(stimuli)
 
@@ -27,29 +29,34 @@ $(cosim_lib): $(rtl)
 	test -f $@
 
 # typed netlists
-cells/row.spice cells/array.spice cells/macro.spice &: cells/gen/netlists.tcl
+cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice cells/macro_schematic.spice &: \
+		cells/gen/netlists.tcl cells/bitcell.spice
 	tclsh $<
 cells/decoder.spice: cells/gen/decoder.tcl
 	tclsh $<
 
-# start states and read checks of the benches
-$(include_dir)/state_xarray.spice $(include_dir)/check_xarray.spice &: scripts/cellstate.tcl
-	tclsh $< 16 xarray vdd $(include_dir)/state_xarray.spice $(include_dir)/check_xarray.spice
-$(include_dir)/state_xmacro.spice $(include_dir)/check_xmacro.spice &: scripts/cellstate.tcl
-	tclsh $< 16 xmacro.xarray vdd $(include_dir)/state_xmacro.spice $(include_dir)/check_xmacro.spice xmacro 0
-$(include_dir)/state_access.spice: scripts/cellstate.tcl
-	mkdir -p build
-	tclsh $< 16 xmacro.xarray vdd $@ build/check_access.spice xmacro 10
-$(include_dir)/state_xrow.spice $(include_dir)/check_xrow.spice &: scripts/cellstate.tcl
-	tclsh $< 1 xrow vdd $(include_dir)/state_xrow.spice $(include_dir)/check_xrow.spice top 0
-$(include_dir)/stimulus_macro.spice $(include_dir)/reads_macro.spice $(include_dir)/clock_macro.txt &: scripts/stimulus.tcl
-	tclsh $< macro 1000000 $(include_dir)/stimulus_macro.spice $(include_dir)/reads_macro.spice $(include_dir)/clock_macro.txt
-$(include_dir)/stimulus_march_ends.spice $(include_dir)/reads_march_ends.spice $(include_dir)/clock_march_ends.txt &: scripts/stimulus.tcl
-	tclsh $< march_ends 5 $(include_dir)/stimulus_march_ends.spice $(include_dir)/reads_march_ends.spice $(include_dir)/clock_march_ends.txt
-$(include_dir)/stimulus_retention.spice $(include_dir)/reads_retention.spice $(include_dir)/clock_retention.txt &: scripts/stimulus.tcl
-	tclsh $< retention 1000000 $(include_dir)/stimulus_retention.spice $(include_dir)/reads_retention.spice $(include_dir)/clock_retention.txt
-$(include_dir)/stimulus_power.spice $(include_dir)/reads_power.spice $(include_dir)/clock_power.txt &: scripts/stimulus.tcl
-	tclsh $< power 5 $(include_dir)/stimulus_power.spice $(include_dir)/reads_power.spice $(include_dir)/clock_power.txt
+# start states of the benches: the schematic macro, the macro on the
+# extracted array (latches set for word 0, or for word 10 in the access
+# bench), the array alone and one row
+$(generated)/state_macro_schematic.spice: scripts/cellstate.tcl
+	tclsh $< 16 xmacro.xarray.xr hierarchical $@ xmacro 0
+$(generated)/state_macro.spice: scripts/cellstate.tcl
+	tclsh $< 16 xmacro.xarray.xr flat $@ xmacro 0
+$(generated)/state_access.spice: scripts/cellstate.tcl
+	tclsh $< 16 xmacro.xarray.xr flat $@ xmacro 10
+$(generated)/state_array.spice: scripts/cellstate.tcl
+	tclsh $< 16 xarray.xr hierarchical $@
+$(generated)/state_row.spice: scripts/cellstate.tcl
+	tclsh $< 1 xr hierarchical $@ top 0
+
+# host stimulus and clock of the sequencer benches; the clock starts at
+# start_BENCH ns, and each deck's first_edge is that start plus four clocks
+start_macro := 1000000
+start_march_ends := 5
+start_power := 5
+start_retention := 1000000
+$(generated)/stimulus_%.spice $(generated)/clock_%.txt: scripts/stimulus.tcl
+	tclsh $< $* $(start_$*) $(generated)/stimulus_$*.spice $(generated)/clock_$*.txt
 
 unit-tests: netlists
 	tclsh tests/run.tcl
@@ -60,6 +67,12 @@ test: all unit-tests
 		signoff run $$configuration || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# the drawn array with its footers, into build/layout
+$(layout_gds): layout/array.tcl
+	$(magic) layout/array.tcl
+layout:
+	$(magic) layout/array.tcl
+
 footer-sweep:
 	tclsh scripts/footer_sweep.tcl
 
@@ -69,3 +82,19 @@ clean:
 # the main job: the whole macro at the typical corner
 macro: all
 	signoff sim signoff/cahrel.toml macro --corner tt -j 1
+
+# each block's shortest bench at the crossings that the corners leave out,
+# outside CI
+crossings: all
+	tclsh scripts/crossings.tcl run build/crossings
+
+# the gated-ground paper's worst threshold pattern on one row, outside CI:
+# the delvto and sigma checks at tt, the pattern at 3 sigma, then larger
+# multiples until the row fails
+worst-pattern: all
+	signoff sim crossings/worst_pattern.toml worst_delvto --corner tt --out build/worst_pattern/delvto -j 1
+	signoff sim crossings/worst_pattern.toml worst_draws --corner tt --out build/worst_pattern/draws -j 2
+	signoff sim crossings/worst_pattern.toml worst_pattern --corner fs_cold,sf_hot --samples 0 \
+		--out build/worst_pattern/three_sigma -j 2
+	signoff sim crossings/worst_pattern.toml worst_pattern --corner fs_cold,sf_hot --samples 0 \
+		--at scale=4,5,5.5,5.75,6,6.5,7,8 --out build/worst_pattern/search -j 3

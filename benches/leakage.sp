@@ -1,6 +1,5 @@
 * cahrel array leakage, standby against every footer on
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-.include include/state_xarray.spice
+.include ../build/include/state_array.spice
 
 .param vdd=1.98 inv=0 footers=0
 
@@ -20,13 +19,17 @@ xarray bitline bitline bitline bitline bitline bitline bitline bitline
 + vdd 0 array
 
 .control
-save vdd#branch vbitline#branch
+set rows = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set prefix = xarray.xr
+set sep = _
+set inv = 0
 foreach state 0 1
   alterparam footers=$state
   reset
-  op
-  .include include/check_xarray.spice
+  .include include/cell_save.spice
+  save v(vdd) vdd#branch vbitline#branch
   tran 100p 20n
+  .include include/cell_check.spice
   meas tran supply avg i(vdd) from=10n to=20n
   meas tran bitlines avg i(vbitline) from=10n to=20n
   let leakage = -(supply + bitlines)

@@ -1,6 +1,4 @@
 sense amplifier input offset by a slow differential ramp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * bl - blb ramps from -span/2 to +span/2 over 120 se cycles, 2 mV a cycle
 .param span=0.24 period=2n cycles=120 common={vdd-0.1}

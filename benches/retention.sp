@@ -1,12 +1,11 @@
 * cahrel retention: one row through droop and ground bounce, 1 ms of standby, wake and read
 .include include/sequencer_pins.spice
 .include include/host.spice
-.include include/stimulus_retention.spice
-.include include/state_xrow.spice
-.include ../cells/bitcell.spice
-.include ../cells/row.spice
+.include ../build/include/stimulus_retention.spice
+.include ../build/include/state_row.spice
+.include ../cells/array_schematic.spice
 
-.param vdd=1.8 inv=0 start=0
+.param vdd=1.8 inv=0 start=0 wire=1
 
 * start 0 holds standby at vdd from the operating point, then droops to 1.46 V
 * for 20 ns; start 1 settles standby at 1.46 V and takes only the return edge.
@@ -17,10 +16,10 @@ vhost vdd_host 0 {vdd}
 
 * the row wakes 1 ms after the last disturbance edge, when the clock starts
 aclock [clk] clock_source
-.model clock_source d_source(input_file="$ROOT/benches/include/clock_retention.txt")
+.model clock_source d_source(input_file="$ROOT/build/include/clock_retention.txt")
 
 xdecoder a0 a1 a2 a3 en wle wl0 wl_idle1 wl_idle2 wl_idle3 wl_idle4 wl_idle5 wl_idle6 wl_idle7 wl_idle8 wl_idle9 wl_idle10 wl_idle11 wl_idle12 wl_idle13 wl_idle14 wl_idle15 fg0 fg_idle1 fg_idle2 fg_idle3 fg_idle4 fg_idle5 fg_idle6 fg_idle7 fg_idle8 fg_idle9 fg_idle10 fg_idle11 fg_idle12 fg_idle13 fg_idle14 fg_idle15 vdd vss decoder
-xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 fg0 vdd vss row
+xr0 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 fg0 vdd vss row_schematic
 
 * columns and their control lines
 xpre_n_driver pre_n pre_n_column vdd vss ctrl_driver
@@ -75,98 +74,136 @@ xprecharge15 pre_n_column bl15 blb15 vdd precharge
 xsense15 se_column bl15 blb15 q15 vdd vss sense_amp
 xwrite15 we_column d15 bl15 blb15 vdd vss write_driver
 
-* bitlines: 80 um of metal2 at 0.18 fF/um, and 5 fF for the other 15 rows' access drains
-cw_bl0 bl0 vss 19.4f
-cw_blb0 blb0 vss 19.4f
-cw_bl1 bl1 vss 19.4f
-cw_blb1 blb1 vss 19.4f
-cw_bl2 bl2 vss 19.4f
-cw_blb2 blb2 vss 19.4f
-cw_bl3 bl3 vss 19.4f
-cw_blb3 blb3 vss 19.4f
-cw_bl4 bl4 vss 19.4f
-cw_blb4 blb4 vss 19.4f
-cw_bl5 bl5 vss 19.4f
-cw_blb5 blb5 vss 19.4f
-cw_bl6 bl6 vss 19.4f
-cw_blb6 blb6 vss 19.4f
-cw_bl7 bl7 vss 19.4f
-cw_blb7 blb7 vss 19.4f
-cw_bl8 bl8 vss 19.4f
-cw_blb8 blb8 vss 19.4f
-cw_bl9 bl9 vss 19.4f
-cw_blb9 blb9 vss 19.4f
-cw_bl10 bl10 vss 19.4f
-cw_blb10 blb10 vss 19.4f
-cw_bl11 bl11 vss 19.4f
-cw_blb11 blb11 vss 19.4f
-cw_bl12 bl12 vss 19.4f
-cw_blb12 blb12 vss 19.4f
-cw_bl13 bl13 vss 19.4f
-cw_blb13 blb13 vss 19.4f
-cw_bl14 bl14 vss 19.4f
-cw_blb14 blb14 vss 19.4f
-cw_bl15 bl15 vss 19.4f
-cw_blb15 blb15 vss 19.4f
+* bitlines: 21.2 fF of wiring in the extracted array, and 5 fF for the other 15 rows' access drains
+cw_bl0 bl0 vss {26.2f*wire}
+cw_blb0 blb0 vss {26.2f*wire}
+cw_bl1 bl1 vss {26.2f*wire}
+cw_blb1 blb1 vss {26.2f*wire}
+cw_bl2 bl2 vss {26.2f*wire}
+cw_blb2 blb2 vss {26.2f*wire}
+cw_bl3 bl3 vss {26.2f*wire}
+cw_blb3 blb3 vss {26.2f*wire}
+cw_bl4 bl4 vss {26.2f*wire}
+cw_blb4 blb4 vss {26.2f*wire}
+cw_bl5 bl5 vss {26.2f*wire}
+cw_blb5 blb5 vss {26.2f*wire}
+cw_bl6 bl6 vss {26.2f*wire}
+cw_blb6 blb6 vss {26.2f*wire}
+cw_bl7 bl7 vss {26.2f*wire}
+cw_blb7 blb7 vss {26.2f*wire}
+cw_bl8 bl8 vss {26.2f*wire}
+cw_blb8 blb8 vss {26.2f*wire}
+cw_bl9 bl9 vss {26.2f*wire}
+cw_blb9 blb9 vss {26.2f*wire}
+cw_bl10 bl10 vss {26.2f*wire}
+cw_blb10 blb10 vss {26.2f*wire}
+cw_bl11 bl11 vss {26.2f*wire}
+cw_blb11 blb11 vss {26.2f*wire}
+cw_bl12 bl12 vss {26.2f*wire}
+cw_blb12 blb12 vss {26.2f*wire}
+cw_bl13 bl13 vss {26.2f*wire}
+cw_blb13 blb13 vss {26.2f*wire}
+cw_bl14 bl14 vss {26.2f*wire}
+cw_blb14 blb14 vss {26.2f*wire}
+cw_bl15 bl15 vss {26.2f*wire}
+cw_blb15 blb15 vss {26.2f*wire}
 
-* the other rows' lines: 40 um of metal1 at 0.15 fF/um, and 10 um to each footer
-cw_wl_idle1 wl_idle1 vss 6f
-cw_fg_idle1 fg_idle1 vss 1.5f
-cw_wl_idle2 wl_idle2 vss 6f
-cw_fg_idle2 fg_idle2 vss 1.5f
-cw_wl_idle3 wl_idle3 vss 6f
-cw_fg_idle3 fg_idle3 vss 1.5f
-cw_wl_idle4 wl_idle4 vss 6f
-cw_fg_idle4 fg_idle4 vss 1.5f
-cw_wl_idle5 wl_idle5 vss 6f
-cw_fg_idle5 fg_idle5 vss 1.5f
-cw_wl_idle6 wl_idle6 vss 6f
-cw_fg_idle6 fg_idle6 vss 1.5f
-cw_wl_idle7 wl_idle7 vss 6f
-cw_fg_idle7 fg_idle7 vss 1.5f
-cw_wl_idle8 wl_idle8 vss 6f
-cw_fg_idle8 fg_idle8 vss 1.5f
-cw_wl_idle9 wl_idle9 vss 6f
-cw_fg_idle9 fg_idle9 vss 1.5f
-cw_wl_idle10 wl_idle10 vss 6f
-cw_fg_idle10 fg_idle10 vss 1.5f
-cw_wl_idle11 wl_idle11 vss 6f
-cw_fg_idle11 fg_idle11 vss 1.5f
-cw_wl_idle12 wl_idle12 vss 6f
-cw_fg_idle12 fg_idle12 vss 1.5f
-cw_wl_idle13 wl_idle13 vss 6f
-cw_fg_idle13 fg_idle13 vss 1.5f
-cw_wl_idle14 wl_idle14 vss 6f
-cw_fg_idle14 fg_idle14 vss 1.5f
-cw_wl_idle15 wl_idle15 vss 6f
-cw_fg_idle15 fg_idle15 vss 1.5f
-cw_wl0 wl0 vss 6f
-cw_fg0 fg0 vss 1.5f
+* the other rows' wordlines and footer gates as extracted
+cw_wl_idle1 wl_idle1 vss {24.5f*wire}
+cw_fg_idle1 fg_idle1 vss {12.5f*wire}
+cw_wl_idle2 wl_idle2 vss {24.5f*wire}
+cw_fg_idle2 fg_idle2 vss {12.5f*wire}
+cw_wl_idle3 wl_idle3 vss {24.5f*wire}
+cw_fg_idle3 fg_idle3 vss {12.5f*wire}
+cw_wl_idle4 wl_idle4 vss {24.5f*wire}
+cw_fg_idle4 fg_idle4 vss {12.5f*wire}
+cw_wl_idle5 wl_idle5 vss {24.5f*wire}
+cw_fg_idle5 fg_idle5 vss {12.5f*wire}
+cw_wl_idle6 wl_idle6 vss {24.5f*wire}
+cw_fg_idle6 fg_idle6 vss {12.5f*wire}
+cw_wl_idle7 wl_idle7 vss {24.5f*wire}
+cw_fg_idle7 fg_idle7 vss {12.5f*wire}
+cw_wl_idle8 wl_idle8 vss {24.5f*wire}
+cw_fg_idle8 fg_idle8 vss {12.5f*wire}
+cw_wl_idle9 wl_idle9 vss {24.5f*wire}
+cw_fg_idle9 fg_idle9 vss {12.5f*wire}
+cw_wl_idle10 wl_idle10 vss {24.5f*wire}
+cw_fg_idle10 fg_idle10 vss {12.5f*wire}
+cw_wl_idle11 wl_idle11 vss {24.5f*wire}
+cw_fg_idle11 fg_idle11 vss {12.5f*wire}
+cw_wl_idle12 wl_idle12 vss {24.5f*wire}
+cw_fg_idle12 fg_idle12 vss {12.5f*wire}
+cw_wl_idle13 wl_idle13 vss {24.5f*wire}
+cw_fg_idle13 fg_idle13 vss {12.5f*wire}
+cw_wl_idle14 wl_idle14 vss {24.5f*wire}
+cw_fg_idle14 fg_idle14 vss {12.5f*wire}
+cw_wl_idle15 wl_idle15 vss {24.5f*wire}
+cw_fg_idle15 fg_idle15 vss {12.5f*wire}
+cw_wl0 wl0 vss {24.5f*wire}
+cw_fg0 fg0 vss {12.5f*wire}
 
 * column control lines: 45 um of metal2 at 0.18 fF/um
-cw_pre_n pre_n_column vss 8.1f
-cw_se se_column vss 8.1f
-cw_we we_column vss 8.1f
+cw_pre_n pre_n_column vss {8.1f*wire}
+cw_se se_column vss {8.1f*wire}
+cw_we we_column vss {8.1f*wire}
 
 .control
+set rows = ( 0 )
+set prefix = xr
+set sep = .
+set wordline = wl
+let period = 2.5n
+let first_edge = 1000000n + 4 * period
+
 foreach start 0 1
   foreach pattern 0 1
     set inv = $pattern
     alterparam inv=$pattern
     alterparam start=$start
     reset
-    op
-    .include include/check_xrow.spice
-    set op_bad = $&op_errors
-    save v(vdd) v(xrow.vg) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-    save v(xrow.xc0.q) v(xrow.xc0.qb) v(xrow.xc1.q) v(xrow.xc1.qb) v(xrow.xc2.q) v(xrow.xc2.qb) v(xrow.xc3.q) v(xrow.xc3.qb) v(xrow.xc4.q) v(xrow.xc4.qb) v(xrow.xc5.q) v(xrow.xc5.qb) v(xrow.xc6.q) v(xrow.xc6.qb) v(xrow.xc7.q) v(xrow.xc7.qb) v(xrow.xc8.q) v(xrow.xc8.qb) v(xrow.xc9.q) v(xrow.xc9.qb) v(xrow.xc10.q) v(xrow.xc10.qb) v(xrow.xc11.q) v(xrow.xc11.qb) v(xrow.xc12.q) v(xrow.xc12.qb) v(xrow.xc13.q) v(xrow.xc13.qb) v(xrow.xc14.q) v(xrow.xc14.qb) v(xrow.xc15.q) v(xrow.xc15.qb)
+    .include include/cell_save.spice
+    save v(vdd) v(wl0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
     tran 100p 1000040n 0 10u
-    meas tran vg find v(xrow.vg) at=999997.5n
+    .include include/cell_check.spice
+    set op_bad = "$&op_errors"
+
+    * checks on a time scale from the access's clock edge, since a control
+    * variable keeps only six digits of an absolute time
+    let since = time - first_edge
+    setscale since
+    let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
     let read_margin_min = v(vdd)[0]
-    let wake_errors = 0
-    .include include/reads_retention.spice
-    let errors = $op_bad + wake_errors
-    echo "errors = $&errors"
+    let accesses = 0
+    let read_errors = 0
+
+    * least signed cell split a clock before the clock starts
+    let quiet = -5 * period
+    meas tran vg find v(xr0.vg) at=$&quiet
+    let split_min = v(vdd)[0]
+    foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let bit = abs($column % 2 - $inv)
+      meas tran q_cell find v(xr0.xc{$column}.q) at=$&quiet
+      meas tran qb_cell find v(xr0.xc{$column}.qb) at=$&quiet
+      let split = (q_cell - qb_cell) * (2 * bit - 1)
+      if split < split_min
+        let split_min = split
+      end
+    end
+
+    set access = 0
+    set word = 0
+    set flip = 0
+    set read = 1
+    .include include/access_check.spice
+
+    echo "accesses = $&accesses"
+    echo "accesses_expected = 1"
+    if accesses = 1
+      let errors = $op_bad + read_errors
+      echo "errors = $&errors"
+    else
+      echo "lost access: the sequencer made $&accesses of 1, so no data figure is given"
+    end
     echo "vg = $&vg"
     echo "split_min = $&split_min"
     echo "read_margin_min = $&read_margin_min"

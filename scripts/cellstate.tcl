@@ -1,38 +1,32 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/cellstate.tcl ROWS PREFIX SUPPLY NODESET_FILE CHECK_FILE ?MACRO WORD?
+# usage: tclsh scripts/cellstate.tcl ROWS PREFIX NAMING NODESET_FILE ?MACRO WORD?
 #
-# Cell (row r, column c) starts at (r + c) mod 2, inverted where the deck's
-# parameter inv is 1. ROWS is 16 for an array instance and 1 for a row. With
-# MACRO and WORD, the output latch of every sense amplifier of that macro
-# instance (top for sense amplifiers at the top level) starts at the
+# Types the .nodeset lines that start every cell from its pattern: cell (row
+# r, column c) holds (r + c) mod 2, inverted where the deck's parameter inv
+# is 1. Row r is the instance PREFIXr, and NAMING is hierarchical for a
+# schematic (PREFIXr.xcc.q) or flat for an extracted array (PREFIXr_xcc_q).
+# With MACRO and WORD, the output latch of every sense amplifier of that
+# macro instance (top for sense amplifiers at the top level) starts at the
 # complement of the word that is read first.
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/cellstate.tcl ROWS PREFIX SUPPLY NODESET_FILE CHECK_FILE ?MACRO WORD?"
+    puts stderr "usage: tclsh scripts/cellstate.tcl ROWS PREFIX hierarchical|flat NODESET_FILE ?MACRO WORD?"
     exit 2
 }
 
-proc cell_path {rows prefix row column} {
-    if {$rows == 1} {
-        return "$prefix.xc$column"
-    }
-    return "$prefix.xr$row.xc$column"
+proc node {prefix naming row column name} {
+    set separator [expr {$naming eq "flat" ? "_" : "."}]
+    return "$prefix$row${separator}xc$column$separator$name"
 }
 
-proc ground_path {rows prefix row} {
-    if {$rows == 1} {
-        return "$prefix.vg"
-    }
-    return "$prefix.xr$row.vg"
-}
-
-proc nodeset_lines {rows prefix} {
+proc nodeset_lines {rows prefix naming} {
     set lines {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < 16} {incr column} {
             set bit [expr {($row + $column) % 2}]
-            set cell [cell_path $rows $prefix $row $column]
-            lappend lines ".nodeset v($cell.q)=\{vdd*abs($bit-inv)\} v($cell.qb)=\{vdd*(1-abs($bit-inv))\}"
+            set q [node $prefix $naming $row $column q]
+            set qb [node $prefix $naming $row $column qb]
+            lappend lines ".nodeset v($q)=\{vdd*abs($bit-inv)\} v($qb)=\{vdd*(1-abs($bit-inv))\}"
         }
     }
     return $lines
@@ -48,60 +42,34 @@ proc latch_lines {macro word} {
     return $lines
 }
 
-# least |q - qb| of every cell, and a count of the cells whose split is under
-# 0.8 of their own supply (vdd less the row's virtual ground)
-proc check_lines {rows prefix supply} {
-    set lines [list "let op_split_min = v($supply)" "let op_errors = 0"]
-    for {set row 0} {$row < $rows} {incr row} {
-        set ground [ground_path $rows $prefix $row]
-        lappend lines "let op_vg = v($ground)"
-        lappend lines "let op_rail = v($supply) - op_vg"
-        lappend lines "echo \"op_vg_row$row = \$&op_vg\""
-        for {set column 0} {$column < 16} {incr column} {
-            set cell [cell_path $rows $prefix $row $column]
-            lappend lines "let op_split = abs(v($cell.q) - v($cell.qb))"
-            lappend lines "if op_split < op_split_min"
-            lappend lines "  let op_split_min = op_split"
-            lappend lines "end"
-            lappend lines "if op_split < 0.8 * op_rail"
-            lappend lines "  let op_errors = op_errors + 1"
-            lappend lines "end"
-        }
-    }
-    lappend lines "echo \"op_split_min = \$&op_split_min\""
-    lappend lines "echo \"op_errors = \$&op_errors\""
-    return $lines
-}
-
-proc write_file {path header lines} {
-    set channel [open $path w]
-    puts $channel $header
-    puts $channel [join $lines \n]
-    close $channel
-}
-
 if {[info exists argv0] && [file tail $argv0] eq "cellstate.tcl"} {
-    if {[llength $argv] != 5 && [llength $argv] != 7} {
+    if {[llength $argv] != 4 && [llength $argv] != 6} {
         usage
     }
-    lassign $argv rows prefix supply nodeset_file check_file macro word
-    if {![string is integer -strict $rows] || ($rows != 1 && $rows != 16)} {
-        puts stderr "cellstate: ROWS must be 1 or 16, not '$rows'"
+    lassign $argv rows prefix naming nodeset_file macro word
+    if {![string is integer -strict $rows] || $rows < 1 || $rows > 16} {
+        puts stderr "cellstate: ROWS must be from 1 to 16, not '$rows'"
         exit 2
     }
-    if {![regexp {^[a-z][a-z0-9_.]*$} $prefix] || ![regexp {^[a-z][a-z0-9_.]*$} $supply]} {
-        puts stderr "cellstate: PREFIX and SUPPLY are lower-case node names"
+    if {![regexp {^[a-z][a-z0-9_.]*$} $prefix]} {
+        puts stderr "cellstate: PREFIX is a lower-case node name"
         exit 2
     }
-    set nodesets [nodeset_lines $rows $prefix]
+    if {$naming ni {hierarchical flat}} {
+        puts stderr "cellstate: NAMING is hierarchical or flat, not '$naming'"
+        exit 2
+    }
+    set lines [nodeset_lines $rows $prefix $naming]
     if {$macro ne ""} {
         if {![regexp {^[a-z][a-z0-9_.]*$} $macro] || ![string is integer -strict $word] || $word < 0 || $word > 15} {
             puts stderr "cellstate: MACRO is a node name and WORD a word from 0 to 15"
             exit 2
         }
-        lappend nodesets {*}[latch_lines $macro $word]
+        lappend lines {*}[latch_lines $macro $word]
     }
-    set made "* generated by scripts/cellstate.tcl [join $argv { }]"
-    write_file $nodeset_file $made $nodesets
-    write_file $check_file $made [check_lines $rows $prefix $supply]
+    file mkdir [file dirname $nodeset_file]
+    set channel [open $nodeset_file w]
+    puts $channel "* generated by scripts/cellstate.tcl [join $argv { }]"
+    puts $channel [join $lines \n]
+    close $channel
 }

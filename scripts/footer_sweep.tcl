@@ -130,6 +130,46 @@ proc breakdown {corner} {
         $on [dict get $found supply_0] [dict get $found vg_0] [expr {100 * $share}]]
 }
 
+# currents on the floating vg of the standby row, whole row: what the cells
+# bring in, measured by a 0 V source between their sources and vg, and what
+# leaves through the footer's channel, the footer's drain junction and the
+# pull-down source junctions. ngspice's id of a pull-down is not its
+# source current, so the inflow is taken from the meter.
+proc balance {corner} {
+    global folder
+    set row [string map {" vdd vg vss bitcell" " vdd vg_cells vss bitcell" ".ends row" "vmeter vg_cells vg 0\n.ends row"} [sweep_row]]
+    write_text [file join $folder row_meter.spice] $row
+    set lines [list [header $corner] {*}[string map {row.spice row_meter.spice} [row_circuit]] ".control" "op"]
+    lappend lines "let junctions = 0"
+    for {set column 0} {$column < 16} {incr column} {
+        foreach device {xpd_q xpd_qb} {
+            lappend lines "let junctions = junctions + abs(@m.xrow.xc$column.$device.msky130_fd_pr__nfet_01v8\[ibs\])"
+        }
+    }
+    lappend lines "let footer_channel = abs(@m.xrow.xfooter.msky130_fd_pr__nfet_01v8\[id\])" \
+        "let footer_junction = abs(@m.xrow.xfooter.msky130_fd_pr__nfet_01v8\[ibd\])" \
+        "let cells = i(v.xrow.vmeter) + junctions"
+    foreach name {cells footer_channel footer_junction junctions} {
+        lappend lines "echo \"$name = \$&$name\""
+    }
+    lappend lines "echo \"vg = \$&v(xrow.vg)\"" ".endc" ".end"
+    set found [values [run_deck balance_$corner [join $lines \n]]]
+    set in [dict get $found cells]
+    puts [format "\ncurrent balance on the standby vg at %s (vg %.3f V), whole row (A)" $corner [dict get $found vg]]
+    puts [format "%-36s %-12s %s" term current "share"]
+    puts [format "%-36s %-12.3e" "in: pull-down channels" $in]
+    set out 0
+    foreach {label key} {"out: footer channel" footer_channel "out: footer drain junction" footer_junction \
+            "out: pull-down source junctions" junctions} {
+        set value [dict get $found $key]
+        set out [expr {$out + $value}]
+        puts [format "%-36s %-12.3e %.1f %%" $label $value [expr {100 * $value / $in}]]
+    }
+    if {abs($in - $out) > 0.01 * $in} {
+        fail "the currents on vg at $corner do not balance: [format %.3e $in] in, [format %.3e $out] out"
+    }
+}
+
 # the cell's pull-up with gate and source at vdd, against its drain voltage
 proc pull_up_curve {corner} {
     lassign [dict get $::corners $corner] process vdd temp
@@ -208,6 +248,7 @@ write_text [file join $folder row.spice] [sweep_row]
 foreach corner {ff_hot fs_cold} {
     breakdown $corner
     pull_up_curve $corner
+    balance $corner
 }
 set failures {}
 foreach corner {fs_cold ff_hot sf_hot tt} {

@@ -1,12 +1,10 @@
-# host stimulus and read checks typed by scripts/stimulus.tcl
+# host stimulus and clock typed by scripts/stimulus.tcl
 
 set stimulus $scratch/stimulus.spice
-set reads $scratch/reads.spice
 set clock $scratch/clock.txt
-lassign [run tclsh scripts/stimulus.tcl march_ends 5 $stimulus $reads $clock] code output
+lassign [run tclsh scripts/stimulus.tcl march_ends 5 $stimulus $clock] code output
 check stimulus_runs [expr {$code == 0}] $output
 set text [read_text $stimulus]
-set checks [read_text $reads]
 
 # first access: its clock edge is 4 clocks after the clock starts, and the
 # host moves half a clock before it, so req rises at 13.75 ns
@@ -20,18 +18,12 @@ check stimulus_data_bit1 [regexp {vdata1 host_d1 0 PWL\(0 0 13\.750n 0 13\.850n 
 # a3 rises for word 8, the third access
 check stimulus_address_bit3 [regexp {vaddress3 host_a3 0 PWL\(0 0 53\.750n 0 53\.850n \{vdd\}} $text]
 
-# first read is the fifth access, of word 0 after the flipped write: q0
-# expected 1, sampled 3.6 clocks after its edge (5 + 2.5 * (4 + 32) + 9)
-check stimulus_first_sample [regexp {meas tran qv find v\(q0\) at=104\.000n\nlet margin = \(qv - vhalf\) \* \(2 \* abs\(1 - \$inv\) - 1\)} $checks]
-check stimulus_read_count [expr {[regexp -all {meas tran qv} $checks] == 16 * 8}]
-check stimulus_counts_march [expr {[regexp -all {let march_errors = march_errors \+ 1} $checks] == 16 * 8}]
-
 # clock edges every 2.5 ns from 5 ns, high for half a period
 set edges [read_text $clock]
 check stimulus_clock_first [regexp {\n0 0s\n5\.0000e-9 1s\n6\.2500e-9 0s\n7\.5000e-9 1s\n} $edges] [string range $edges 0 200]
 check stimulus_clock_count [expr {[regexp -all -line {^\S+ 1s$} $edges] == 135}]
 
-foreach arguments [list {} [list nokit 5 $stimulus $reads $clock] [list macro soon $stimulus $reads $clock] [list macro 5 $stimulus $reads]] {
+foreach arguments [list {} [list nokit 5 $stimulus $clock] [list macro soon $stimulus $clock] [list macro 5 $stimulus]] {
     lassign [run tclsh scripts/stimulus.tcl {*}$arguments] code output
     check "stimulus_refuses {$arguments}" [expr {$code != 0}] $output
 }

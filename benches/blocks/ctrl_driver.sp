@@ -1,5 +1,4 @@
 ctrl_driver block bench
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 
 vsup vdd 0 {vdd}
 

@@ -1,6 +1,6 @@
 decoder block bench
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 
+.param wire=1
 vsup vdd 0 {vdd}
 
 * address 5 with en low and a wle pulse, then reads of 5 and 10 in 2.5 ns clocks

@@ -1,7 +1,5 @@
 write_driver block bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../cells/bitcell.spice
+.include ../../cells/array_schematic.spice
 
 vsup vdd 0 {vdd}
 
@@ -19,7 +17,7 @@ xd d_src 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
 
 xdut we d bl blb vdd 0 write_driver
 xprecharge pre_n bl blb vdd precharge
-xcell bl blb wl vdd 0 0 bitcell
+xcell bl blb wl vdd 0 0 bitcell_schematic
 
 * 16 cells and about 70 um of metal on each bitline
 cw_bl bl 0 25f

@@ -95,7 +95,7 @@ for {set value 0} {$value < 4} {incr value} {
 # the predecode lines are the block's own wires, so their estimate stays here
 lappend lines "" "* predecode wires: 70 um of metal2 at 0.15 fF/um"
 foreach name {low0 low1 low2 low3 high0 high1 high2 high3} {
-    lappend lines "cw_$name $name vss 10.5f"
+    lappend lines "cw_$name $name vss {10.5f*wire}"
 }
 
 lappend lines "" [heading "row selects" select]

@@ -1,0 +1,28 @@
+# operating points from the transient fallback, and lost accesses
+
+lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_direct.log] code output
+check runcheck_direct_passes [expr {$code == 0}] $output
+check runcheck_direct_counts_points [string match "op_points = 2" $output] $output
+
+lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_fallback.log] code output
+check runcheck_fallback_fails [expr {$code != 0}] $output
+check runcheck_fallback_says_why [string match "*transient fallback*" $output] $output
+
+lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_garbled.log] code output
+check runcheck_garbled_fails [expr {$code != 0}] $output
+
+lassign [run tclsh scripts/runcheck.tcl $scratch/no_such.log] code output
+check runcheck_missing_fails [expr {$code != 0}] $output
+
+# 48 of 48 in both patterns passes; 0 of 1 in the second case fails, though
+# the first case of the same log saw its access
+lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_access_full.log] code output
+check runcheck_access_full_passes [expr {$code == 0}] $output
+lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_access_lost.log] code output
+check runcheck_access_lost_fails [expr {$code != 0}] $output
+check runcheck_access_lost_says_why [string match "*lost access, the sequencer made 0 of 1*" $output] $output
+
+foreach case {unpaired garbled} {
+    lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_access_$case.log] code output
+    check runcheck_access_${case}_fails [expr {$code != 0}] $output
+}

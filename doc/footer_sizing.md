@@ -1,11 +1,14 @@
 # Footer sizing
 
 Each row of sixteen cells shares one virtual ground (vg) and one nfet_01v8
-footer. With the footer off, vg floats to where the footer's off current
-equals the leakage that the cells push into it. The raised vg puts the off
-pull-down and the off access device of every cell at a negative gate-source
-voltage with reverse body bias, so their channel leakage falls by an order
-of magnitude or more, while the footer itself sees only vg across it.
+footer. With the footer off, vg floats to where the current that the cells
+push into it equals what leaves it through the footer and the junctions on
+vg. The off pull-down of each cell has its gate on the low node, which sits
+at vg, so its gate-source voltage stays near zero. Its leakage falls because
+the raised source adds body effect and lowers its drain-source voltage. The
+off access device has its source on that low node and its gate on the
+grounded wordline, so it does sit at a negative gate-source voltage of
+about vg.
 
 The table below was printed by `make footer-sweep` (`scripts/footer_sweep.tcl`,
 operating points and one transient of the schematic row in ngspice with
@@ -28,6 +31,18 @@ budget, but it does not bind the ratio, because that current depends on the
 pull-up's drain-gate voltage. It falls from 1.77 pA to 9.5 fA once vg lifts
 the drain, as the pull-up current against its drain voltage shows, so the
 ratio at fs_cold is 0.008.
+
+## Current balance on vg
+
+The balance table of `make footer-sweep` measures what the cells bring into
+vg with a 0 V source between their pull-down sources and vg, and splits what
+leaves into the footer's channel, the footer's drain junction and the source
+junctions of the 32 pull-downs. At ff_hot the footer's channel carries only
+a fifth of it. The rest goes to the substrate through junctions, 37 % through
+the footer's drain diffusion alone, so the drawn footer's drain area sets a
+large part of the standby level at the hot corners. The drawn footer shares
+its drains between fingers, which shrinks that diffusion, so vg floats a little
+higher on the extracted array than on the schematic. At fs_cold the footer's channel carries 87 %.
 
 ## Width sweep
 
