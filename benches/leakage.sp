@@ -30,13 +30,16 @@ foreach state 0 1
   save v(vdd) vdd#branch vbitline#branch
   tran 100p 20n
   .include include/cell_check.spice
+  let state_errors = op_errors
   meas tran supply avg i(vdd) from=10n to=20n
   meas tran bitlines avg i(vbitline) from=10n to=20n
   let leakage = -(supply + bitlines)
   if $state = 0
     set standby = $&leakage
+    set standby_errors = "$&state_errors"
   else
     set footers_on = $&leakage
+    set footers_on_errors = "$&state_errors"
   end
 end
 let standby_pa = $standby * 1e12
@@ -44,6 +47,11 @@ let footers_on_pa = $footers_on * 1e12
 let ratio = $standby / $footers_on
 echo "standby_pa = $&standby_pa"
 echo "footers_on_pa = $&footers_on_pa"
-echo "ratio = $&ratio"
+* a ratio means nothing once the standby cells have lost their data
+if $standby_errors + $footers_on_errors = 0
+  echo "ratio = $&ratio"
+else
+  echo "cells lost: $standby_errors in standby, $footers_on_errors with the footers on, so no ratio is given"
+end
 .endc
 .end

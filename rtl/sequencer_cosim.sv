@@ -10,16 +10,28 @@ module sequencer_cosim (
     output logic [4:0] out
 );
 
+  logic [4:0] core_out;
+  logic       primed;
+
   sequencer core (
       .clk  (in[3]),
       .rst_n(in[2]),
       .req  (in[1]),
       .wr   (in[0]),
-      .en   (out[4]),
-      .wle  (out[3]),
-      .pre_n(out[2]),
-      .we   (out[1]),
-      .se   (out[0])
+      .en   (core_out[4]),
+      .wle  (core_out[3]),
+      .pre_n(core_out[2]),
+      .we   (core_out[1]),
+      .se   (core_out[0])
   );
+
+  // d_cosim never initialises the last output values it compares against,
+  // and drops a change that matches one. Every output is driven high until
+  // the first clock edge or the end of reset to write those values while
+  // sequencer_pins holds the pins low.
+  initial primed = 1'b0;
+  always @(posedge in[3]) primed <= 1'b1;
+
+  assign out = (primed || in[2]) ? core_out : '1;
 
 endmodule

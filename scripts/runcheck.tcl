@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/runcheck.tcl [LOG]
 #
-# Voids a run whose operating point came from ngspice's transient fallback,
-# which leaves a regenerative cell where the ramp left it, and a run of a
+# Voids a run whose operating point came from ngspice's gmin or source
+# stepping or its transient fallback, none of which keeps the nodesets, so
+# a regenerative cell lands where the stepping left it, and a run of a
 # sequencer bench that saw fewer wordline pulses than its schedule holds,
 # so that a lost access never reads as a data error. LOG defaults to
 # run.log in $SIGNOFF_DIR.
@@ -37,6 +38,9 @@ if {$points == 0} {
 }
 if {[regexp -line {Transient op (started|finished)} $text]} {
     fail "$log: an operating point converged only by the transient fallback, so the run is void"
+}
+if {[regexp -line -nocase {^Note: Starting (dynamic |true )?(gmin|source) stepping} $text line]} {
+    fail "$log: an operating point needed stepping ($line), which drops the nodesets, so the run is void"
 }
 
 # every accesses line must be followed by its expected count

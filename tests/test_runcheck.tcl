@@ -26,3 +26,8 @@ foreach case {unpaired garbled} {
     lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_access_$case.log] code output
     check runcheck_access_${case}_fails [expr {$code != 0}] $output
 }
+
+# an operating point reached by gmin stepping lost its nodesets
+lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_stepping.log] code output
+check runcheck_stepping_fails [expr {$code != 0}] $output
+check runcheck_stepping_says_why [string match "*needed stepping*" $output] $output

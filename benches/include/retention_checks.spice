@@ -15,7 +15,8 @@ let read_errors = 0
 * least signed cell split a clock before the clock starts
 let quiet = -5 * period
 meas tran vg find v(xr0.vg) at=$&quiet
-let split_min = v(vdd)[0]
+meas tran vdd_quiet find v(vdd) at=$&quiet
+let split_min = vdd_quiet
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit = abs($column % 2 - $inv)
   meas tran q_cell find v(xr0.xc{$column}.q) at=$&quiet
