@@ -29,7 +29,7 @@ set inv = 0
 .include include/cell_save.spice
 save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 save v(xmacro.wl0) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl15)
-tran 20p 350n 0 200p
+tran 20p 350n 0 1n
 .include include/cell_check.spice
 set op_bad = "$&op_errors"
 let since = time - first_edge

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and again for the two cases
-raised later about write data and retention timing (W1 and W2). Each row gives
-the failing case, its severity, what was done and the test or run that covers
-it. Runs are named by their configuration and bench.
+The plan was reviewed before any design work, again for the two cases
+raised later about write data and retention timing (W1 and W2), and a third
+time after the first macro landed, together with the plan for the layout,
+the model and the flow (M1 to M6 and L1 to L5). Each row gives the failing
+case, its severity, what was done and the test or run that covers it. Runs
+are named by their configuration and bench.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +117,105 @@ it. Runs are named by their configuration and bench.
        that the step can grow.
      - ``retention`` and ``macro`` wake at 1 ms. ``retention`` prints the
        least cell split just before the wake.
+   * - M1
+     - In one whole sign-off run the retention bench at sf_hot lost its only
+       access, so q kept its start value and the run read 16 errors, while
+       19 reruns passed.
+     - serious
+     - d_cosim compares each output with a stored value that is never
+       initialised and drops a change that equals it. The wrapper drives
+       every output high until the first clock edge or the end of reset,
+       which writes those values, and gates in ``sequencer_pins`` hold the
+       pins low meanwhile. Every sequencer bench counts the wordline pulses
+       it saw, prints no data figure when one is missing, and
+       ``scripts/runcheck.tcl`` voids the run.
+     - The failure note on d_cosim's first edge (40 runs of the retention
+       case at sf_hot, identical), ``accesses`` and ``accesses_expected``
+       in ``macro``, ``march_ends``, ``power`` and ``retention``, and the
+       tests of ``runcheck.tcl``.
+   * - M2
+     - The state check after each operating point took the magnitude of the
+       split, so a cell that settled the wrong way passed.
+     - minor
+     - ``benches/include/cell_check.spice`` signs the split by the pattern.
+       A run whose operating point needed gmin or source stepping, which
+       drops the nodesets, is void.
+     - ``op_split_min`` and ``op_errors`` in every bench that starts from an
+       operating point, and ``tests/test_checks.tcl``.
+   * - M3
+     - About 9,000 of the 11,800 committed lines were typed control code, a
+       line per bit.
+     - minor
+     - The checks are control-language loops in ``benches/include``. The
+       nodesets, host stimuli and clocks are typed into ``build/include`` by
+       ``make`` and are not committed.
+     - The committed size of ``benches/``.
+   * - M4
+     - The footer note said that the off pull-down sits at a negative
+       gate-source voltage, and the balance on the floating vg was not shown.
+     - minor
+     - The note is corrected, and ``make footer-sweep`` prints the balance
+       term by term. At ff_hot the footer's channel carries 20 % of what
+       leaves vg, its drain junction 37 % and the pull-down source junctions
+       43 %.
+     - ``make footer-sweep`` and the leakage row on the extracted array.
+   * - M5
+     - vg undershoots when the footer turns off after an access, as fg's fall
+       couples through the footer.
+     - minor
+     - Measured on the extracted array.
+     - ``access`` prints ``vg_undershoot`` at every corner. The layout note
+       gives the figure.
+   * - M6
+     - The whole run would not fit CI's 120 minutes on two cores.
+     - serious
+     - The benches take their operating point from the transient, and the
+       march on the end words takes a 1 ns largest step.
+     - The README's record of the whole run.
+   * - L1
+     - The model's agreement figure was mostly the clock.
+     - serious
+     - The model bench compares a clocked and an early read.
+     - Not built yet, on the pending list.
+   * - L2
+     - The sequencer bench had no model parameters.
+     - serious
+     - The sequencer bench makes its own block runs.
+     - Not built yet, on the pending list.
+   * - L3
+     - A mirror-symmetric cross-coupled cell cannot be drawn.
+     - serious
+     - The cell is point-symmetric, the q half drawn again with a half turn.
+     - LVS of ``signoff/array.toml``, and C(q) and C(qb) in the layout note
+       (1.116 fF each away from the edge columns).
+   * - L4
+     - The plan's CPU budget left out the array's own configuration and the
+       fault tail, and put the macro bench on the extracted array.
+     - serious
+     - The macro and power benches keep the schematic array
+       (``array_schematic``), and the faults are aimed at the retention row
+       and the array's LVS.
+     - The README's record of the whole run.
+   * - L5
+     - The extracted array holds no row subcircuit.
+     - serious
+     - The retention bench keeps its schematic row (``row_schematic``) with
+       its vg loads and takes its bitline and line loads from the extracted
+       array.
+     - ``retention``.
+   * - X1
+     - The footer drawn as narrow fingers with shared drains falls into a
+       leakier model bin than the schematic's 24 um device, which LVS cannot
+       see once it merges the fingers.
+     - serious
+     - Each row end holds one 12 um finger.
+     - The leakage row of ``signoff/array.toml`` and its failure note.
+   * - X2
+     - R4 expected a 0.15 um pull-up to raise the leakage ratio, but with
+       it vg climbs near vdd, every cell loses its data and the ratio falls
+       to 0.003, which the leakage row alone would pass.
+     - serious
+     - The leakage bench gives no ratio when a cell has lost its data, and
+       the planted pull-up fault is aimed at the retention row.
+     - The fault ``pull_up_min_length`` in ``signoff/cahrel.toml``.
+

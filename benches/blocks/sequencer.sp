@@ -1,6 +1,5 @@
 access sequencer through d_cosim, one read, one write and two resets
 
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../include/sequencer_pins.spice
 
 vdd vdd 0 {vdd}
@@ -88,6 +87,12 @@ bany any 0 v=max(max(max(v(en), v(wle)), max(v(pre_n), v(we))), v(se))
 .meas tran reset_second_max max v(any) from=62n to=72n
 .meas tran reset_max_v param='max(reset_first_max, reset_second_max)'
 .meas tran reset_errors param='(reset_first_max > 0.1*vdd) + (reset_second_max > 0.1*vdd)'
+* wle pulses of the read, the write and the read cut by the second reset
+.meas tran wle_read find v(wle) at=19n
+.meas tran wle_write find v(wle) at=39n
+.meas tran wle_cut find v(wle) at=58.5n
+.meas tran accesses param='(wle_read > vdd/2) + (wle_write > vdd/2) + (wle_cut > vdd/2)'
+.meas tran accesses_expected param='3'
 .meas tran sequence_errors param='(read_we_max > 0.1*vdd) + (write_se_max > 0.1*vdd) + (cut_se < 0.9*vdd)'
 
 .end

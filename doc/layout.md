@@ -153,11 +153,19 @@ figures.
 
 The leakage row on the extracted array at ff_hot gave a ratio of 0.185
 (standby 3359 pA, every footer on 18132 pA, standby vg 0.304 V), against
-0.185 (3350 pA) on the schematic at the same corner. That run used
-`benches/leakage.sp` with its cell-check separator set to `_`, since the
-extracted array has no hierarchy. With the separator `.`, the deck cannot
-find `xarray.xr0.vg`, and the leakage row of `signoff run signoff/array.toml`
-gives no value.
+0.185 (3350 pA) on the schematic at the same corner
+(`signoff sim signoff/cahrel.toml leakage --corner ff_hot`).
+
+## vg undershoot
+
+When en falls at the end of an access, fg's fall couples through the
+footer's gate-drain capacitance and pulls the row's vg below vss before
+the row's leakage lifts it again. The access bench prints the least vg of
+the row it read in the 2 ns after en falls (`vg_undershoot`). On the
+extracted array it is -58 mV at tt and -52 mV at ff_hot
+(`signoff sim signoff/cahrel.toml access --corner tt,ff_hot`), against
+-73 mV at ss_cold on the schematic. The pull-down sources then sit about
+50 mV below their bodies, too little to forward-bias the junctions.
 
 ## Picture
 

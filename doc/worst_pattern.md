@@ -61,7 +61,7 @@ At 3 sigma the row keeps every bit at both corners. The least split is the least
 | fs_cold (fs, 1.62 V, 0 C) | 0 | 1.041 V | 0.579 V |
 | sf_hot (sf, 1.98 V, 100 C) | 0 | 1.245 V | 0.735 V |
 
-The multiple of sigma was then raised until the row failed. Errors are the worst of the four cases.
+The multiple of sigma was then raised until the row failed. Errors are the worst of the four cases. A void run is one whose operating point needed gmin stepping, which drops the nodesets, so `scripts/runcheck.tcl` refuses it and it says nothing about the row.
 
 | scale (sigma) | fs_cold errors | fs_cold least split | fs_cold vg | sf_hot errors | sf_hot least split | sf_hot vg |
 |---|---|---|---|---|---|---|
@@ -69,20 +69,18 @@ The multiple of sigma was then raised until the row failed. Errors are the worst
 | 4 | 0 | 0.895 V | 0.725 V | 0 | 1.077 V | 0.903 V |
 | 5 | 0 | 0.733 V | 0.887 V | 0 | 0.899 V | 1.081 V |
 | 5.5 | 0 | 0.635 V | 0.985 V | 0 | 0.808 V | 1.172 V |
-| 5.75 | 32 | -1.208 V | 1.031 V | 0 | 0.766 V | 1.215 V |
-| 6 | 32 | -1.207 V | 1.028 V | 0 | 0.721 V | 1.259 V |
-| 6.5 | 32 | -1.205 V | 1.017 V | 10 | -0.855 V | 1.346 V |
-| 7 | 32 | -1.202 V | 0.496 V | 16 | -0.924 V | 1.429 V |
-| 8 | 32 | -1.193 V | 0.872 V | 16 | 0.480 V | 1.512 V |
+| 5.75 | void | | | 0 | 0.766 V | 1.215 V |
+| 6 | void | | | 0 | 0.721 V | 1.259 V |
+| 6.5 | void | | | 15 | -1.264 V | 1.346 V |
+| 7 | void | | | 13 | -0.924 V | 1.429 V |
+| 8 | void | | | 16 | 0.480 V | 1.512 V |
 
-The row first fails at 5.75 sigma at fs_cold and at 6.5 sigma at sf_hot, so the 3 sigma pattern lies 2.5 sigma (fs_cold) and 3 sigma (sf_hot) inside the last passing scale.
+These are the figures of `make worst-pattern` on the sources of this commit. At sf_hot the row first fails at 6.5 sigma, so the 3 sigma pattern lies 3 sigma inside the last passing scale. At fs_cold the row holds up to 5.5 sigma, 2.5 sigma beyond the pattern, and above that its operating point cannot be found without stepping, so the distance to failure there is at least 2.5 sigma and not known beyond.
 
-Both first failures come from the start that settles standby at 1.46 V. At fs_cold the operating point at 1.46 V already finds the cells flipped (16 errors before the wake, then the 16 reads), while standby at 1.62 V still holds with a split of 0.589 V. The pattern lifts vg by about 0.15 V per sigma, and at 5.75 sigma it leaves too little of the drooped supply across the cells for them to stay bistable. At sf_hot the operating point at 1.46 V still holds, and 9 and 10 cells flip on the 1 ns return edge with its ground bounce, which lifts vg above its settled level.
-
-At 7 sigma and above at sf_hot the start from standby at 1.98 V fails in a third way. Its cells still hold a split of 0.55 V in standby, yet all 16 bits read back inverted. The pattern's access devices are then 388 mV fast and its pull-downs 229 mV slow, which removes the pull-down's advantage over the access device, so the read itself can flip the cell, the destructive read that section 4.4 of the paper describes. The deck does not separate a flip at the wake from one during the read.
+The first failure at sf_hot comes from the start that settles standby at 1.46 V. Its operating point still holds, and cells flip on the 1 ns return edge with its ground bounce, which lifts vg above its settled level. At 7 sigma and above the start from standby at 1.98 V fails as well, with cells that still hold a split in standby reading back inverted. The pattern's access devices are then 388 mV fast and its pull-downs 229 mV slow, which removes the pull-down's advantage over the access device, so the read itself can flip the cell, the destructive read that section 4.4 of the paper describes. The deck does not separate a flip at the wake from one during the read.
 
 The 20-sample mismatch run of the retention bench draws this pattern at 3 sigma with a small chance (the design review puts it near 0.5%), so this deck is the record of the row's distance from failure.
 
 ## Run time
 
-The 3 sigma run takes about 27 s a corner (four transients of 1 ms each) and each point of the search about the same, so the whole target takes about 4 minutes of wall time on three cores. The delvto check and the two seeded samples take a few seconds.
+The 3 sigma run takes about 27 s a corner (four transients of 1 ms each) and each point of the search about the same, so the whole target took 3 minutes of wall time and 8 CPU minutes on three cores. It exits with an error because the search at fs_cold holds void runs. The delvto check and the two seeded samples take a few seconds.
