@@ -5,8 +5,7 @@ generated := build/include
 
 netlists := cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice \
 	cells/macro_schematic.spice cells/decoder.spice
-states := $(generated)/state_macro_schematic.spice $(generated)/state_macro.spice \
-	$(generated)/state_access.spice $(generated)/state_array.spice $(generated)/state_row.spice
+states := $(generated)/state_macro_schematic.spice $(generated)/state_access.spice $(generated)/state_array.spice $(generated)/state_row.spice
 stimuli := $(foreach bench,macro march_ends power retention,$(generated)/stimulus_$(bench).spice)
 layout_gds := build/layout/array.gds
 magic := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -35,15 +34,12 @@ cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice 
 cells/decoder.spice: cells/gen/decoder.tcl
 	tclsh $<
 
-# start states of the benches: the schematic macro, the macro on the
-# extracted array (latches set for word 0, or for word 10 in the access
-# bench), the array alone and one row
+# start states of the benches: the schematic macro with its latches set
+# for word 0, or for word 10 in the access bench, the array alone and one row
 $(generated)/state_macro_schematic.spice: scripts/cellstate.tcl
 	tclsh $< 16 xmacro.xarray.xr hierarchical $@ xmacro 0
-$(generated)/state_macro.spice: scripts/cellstate.tcl
-	tclsh $< 16 xmacro.xarray.xr flat $@ xmacro 0
 $(generated)/state_access.spice: scripts/cellstate.tcl
-	tclsh $< 16 xmacro.xarray.xr flat $@ xmacro 10
+	tclsh $< 16 xmacro.xarray.xr hierarchical $@ xmacro 10
 $(generated)/state_array.spice: scripts/cellstate.tcl
 	tclsh $< 16 xarray.xr hierarchical $@
 $(generated)/state_row.spice: scripts/cellstate.tcl

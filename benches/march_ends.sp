@@ -2,14 +2,15 @@
 .include include/sequencer_pins.spice
 .include include/host.spice
 .include ../build/include/stimulus_march_ends.spice
-.include ../build/include/state_macro.spice
-.include ../cells/macro.spice
+.include ../build/include/state_macro_schematic.spice
+.include ../cells/array_schematic.spice
+.include ../cells/macro_schematic.spice
 
 .param vdd=1.8 inv=0 wire=1
 
 xmacro a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ en wle pre_n we se vdd vss macro
++ en wle pre_n we se vdd vss macro_schematic
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -20,7 +21,7 @@ aclock [clk] clock_source
 .control
 set rows = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 set prefix = xmacro.xarray.xr
-set sep = _
+set sep = .
 set wordline = xmacro.wl
 let period = 2.5n
 let first_edge = 5n + 4 * period

@@ -194,7 +194,8 @@ are named by their configuration and bench.
      - serious
      - The macro and power benches keep the schematic array
        (``array_schematic``), and the faults are aimed at the retention row
-       and the array's LVS.
+       and the array's LVS. The access and march_ends benches keep it as
+       well for now (X3).
      - The README's record of the whole run.
    * - L5
      - The extracted array holds no row subcircuit.
@@ -217,5 +218,20 @@ are named by their configuration and bench.
      - serious
      - The leakage bench gives no ratio when a cell has lost its data, and
        the planted pull-up fault is aimed at the retention row.
-     - The fault ``pull_up_min_length`` in ``signoff/cahrel.toml``.
+     - The fault ``pull_up_min_length`` in ``signoff/cahrel.toml``. It is
+       not caught yet, because its run at ss_cold needs gmin stepping and is
+       void (pending list).
+   * - X3
+     - At fs_cold the operating point of the macro on the extracted array,
+       and of the array alone behind a footer gate driver, fails its first
+       Newton solve. Dynamic or true gmin stepping and source stepping then
+       drop the nodesets and land every cell at q = qb, so the access and
+       march_ends benches lose their standby state. The same benches on the
+       schematic array converge directly, and options (KLU, itl1, pivot
+       tolerances, vg and line nodesets) did not help.
+     - serious
+     - The access and march_ends benches keep the schematic array with the
+       extracted wire loads. Their rows on the extracted array are open.
+     - ``scripts/runcheck.tcl`` voids any run that needed stepping. The
+       pending list holds the extracted rows.
 

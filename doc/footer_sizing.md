@@ -40,9 +40,11 @@ leaves into the footer's channel, the footer's drain junction and the source
 junctions of the 32 pull-downs. At ff_hot the footer's channel carries only
 a fifth of it. The rest goes to the substrate through junctions, 37 % through
 the footer's drain diffusion alone, so the drawn footer's drain area sets a
-large part of the standby level at the hot corners. The drawn footer shares
-its drains between fingers, which shrinks that diffusion, so vg floats a little
-higher on the extracted array than on the schematic. At fs_cold the footer's channel carries 87 %.
+large part of the standby level at the hot corners. The drawn footer could
+not halve that diffusion by sharing drains between fingers, because fingers
+narrow enough to share fall into a leakier model bin (layout note), so each
+row end holds one 12 um finger with the schematic's drain area, and the
+extracted array floats vg to 0.304 V at ff_hot against 0.306 V here. At fs_cold the footer's channel carries 87 %.
 
 ## Width sweep
 
@@ -79,6 +81,13 @@ footer     1.065e-09                                           1.982e-11
 row supply 1.136e-09 A with the footer on, 2.095e-10 A off (vg 0.306 V); pull-up share of the on leakage 3.2 %
 pull-up current at ff_hot against its drain voltage (A): 0.0 V: 2.276e-12, 0.2 V: 1.502e-12, 0.4 V: 1.250e-12, 0.6 V: 1.185e-12, 0.8 V: 1.170e-12, 1.0 V: 1.165e-12, 1.2 V: 1.160e-12
 
+current balance on the standby vg at ff_hot (vg 0.306 V), whole row (A)
+term                                 current      share
+in: pull-down channels               1.004e-10   
+out: footer channel                  1.982e-11    19.7 %
+out: footer drain junction           3.709e-11    36.9 %
+out: pull-down source junctions      4.352e-11    43.3 %
+
 leakage by device at fs_cold, whole row with its 24 um footer (A)
 device     on channel   on junction  on gidl      off channel  off junction off gidl     mechanism
 pull_up    1.328e-15    4.780e-16    1.766e-12    1.232e-15    4.018e-16    9.491e-15    gate-induced
@@ -88,45 +97,52 @@ footer     1.789e-12                                           9.585e-15
 row supply 1.792e-12 A with the footer on, 1.469e-14 A off (vg 0.477 V); pull-up share of the on leakage 98.7 %
 pull-up current at fs_cold against its drain voltage (A): 0.0 V: 1.105e-13, 0.2 V: 1.841e-14, 0.4 V: 1.880e-15, 0.6 V: 1.721e-16, 0.8 V: 9.541e-17, 1.0 V: 8.999e-17, 1.2 V: 8.500e-17
 
+current balance on the standby vg at fs_cold (vg 0.476 V), whole row (A)
+term                                 current      share
+in: pull-down channels               1.098e-14   
+out: footer channel                  9.570e-15    87.1 %
+out: footer drain junction           6.004e-16    5.5 %
+out: pull-down source junctions      8.511e-16    7.7 %
+
 footer width sweep at fs_cold (gmin 1e-17, then 1e-18)
 w (um)   vg (V)    vg tenth    footer (A)  trip (V)    hold margin  ratio     read vg rise (V)
-1        0.6047    0.6145      1.165e-15   1.150       0.470        0.0041    0.4145
-2        0.4995    0.5004      7.008e-15   1.078       0.542        0.0072    0.3013
-4        0.4151    0.4150      2.384e-14   1.018       0.602        0.0188    0.1944
+1        0.6047    0.6145      1.165e-15   1.150       0.470        0.0041    0.4150
+2        0.4995    0.5004      7.008e-15   1.078       0.542        0.0072    0.3017
+4        0.4151    0.4150      2.384e-14   1.018       0.602        0.0188    0.1946
 8        0.5411    0.5435      3.305e-15   1.107       0.513        0.0046    0.1111
-12       0.5156    0.5174      4.943e-15   1.090       0.530        0.0053    0.0780
+12       0.5156    0.5174      4.943e-15   1.090       0.530        0.0053    0.0781
 16       0.4979    0.4994      6.515e-15   1.077       0.543        0.0073    0.0601
-24       0.4766    0.4769      9.584e-15   1.062       0.558        0.0082    0.0411
+24       0.4766    0.4769      9.584e-15   1.062       0.558        0.0082    0.0412
 32       0.4599    0.4605      1.250e-14   1.050       0.570        0.0097    0.0313
 
 footer width sweep at ff_hot (gmin 1e-17, then 1e-18)
 w (um)   vg (V)    vg tenth    footer (A)  trip (V)    hold margin  ratio     read vg rise (V)
-1        0.3906    0.3906      1.456e-11   1.054       0.663        0.1488    0.8096
-2        0.3360    0.3359      3.705e-11   1.012       0.676        0.1700    0.6173
-4        0.2745    0.2745      7.103e-11   0.963       0.688        0.2025    0.4006
-8        0.3802    0.3802      7.902e-12   1.046       0.666        0.1524    0.2521
-12       0.3580    0.3580      1.122e-11   1.029       0.671        0.1607    0.1783
+1        0.3906    0.3906      1.456e-11   1.054       0.663        0.1488    0.8112
+2        0.3360    0.3359      3.705e-11   1.012       0.676        0.1700    0.6188
+4        0.2745    0.2745      7.103e-11   0.963       0.688        0.2025    0.4012
+8        0.3802    0.3802      7.902e-12   1.046       0.666        0.1524    0.2523
+12       0.3580    0.3580      1.122e-11   1.029       0.671        0.1607    0.1785
 16       0.3386    0.3386      1.428e-11   1.014       0.675        0.1688    0.1378
 24       0.3061    0.3061      1.982e-11   0.988       0.682        0.1844    0.0946
 32       0.2793    0.2793      2.472e-11   0.966       0.687        0.1994    0.0720
 
 footer width sweep at sf_hot (gmin 1e-17, then 1e-18)
 w (um)   vg (V)    vg tenth    footer (A)  trip (V)    hold margin  ratio     read vg rise (V)
-1        0.4648    0.4648      1.340e-11   1.050       0.585        0.1060    0.8380
-2        0.4076    0.4076      3.615e-11   1.008       0.600        0.1213    0.6337
-4        0.3319    0.3319      7.813e-11   0.951       0.619        0.1498    0.3964
-8        0.3976    0.3976      3.195e-11   1.001       0.603        0.1245    0.2316
-12       0.3641    0.3641      4.456e-11   0.975       0.611        0.1363    0.1619
-16       0.3369    0.3369      5.620e-11   0.955       0.618        0.1475    0.1243
+1        0.4648    0.4648      1.340e-11   1.050       0.585        0.1060    0.8395
+2        0.4076    0.4076      3.615e-11   1.008       0.600        0.1213    0.6351
+4        0.3319    0.3319      7.813e-11   0.951       0.619        0.1498    0.3970
+8        0.3976    0.3976      3.195e-11   1.001       0.603        0.1245    0.2317
+12       0.3641    0.3641      4.456e-11   0.975       0.611        0.1363    0.1620
+16       0.3369    0.3369      5.620e-11   0.955       0.618        0.1475    0.1244
 24       0.2942    0.2942      7.732e-11   0.921       0.627        0.1686    0.0848
 32       0.2619    0.2619      9.645e-11   0.896       0.634        0.1883    0.0643
 
 footer width sweep at tt (gmin 1e-17, then 1e-18)
 w (um)   vg (V)    vg tenth    footer (A)  trip (V)    hold margin  ratio     read vg rise (V)
-1        0.5489    0.5491      5.675e-14   1.105       0.556        0.0180    0.6151
-2        0.4438    0.4438      2.100e-13   1.030       0.586        0.0346    0.4544
-4        0.3492    0.3492      5.368e-13   0.963       0.614        0.0707    0.2884
-8        0.4871    0.4872      1.221e-13   1.060       0.573        0.0256    0.1667
+1        0.5489    0.5491      5.675e-14   1.105       0.556        0.0180    0.6161
+2        0.4438    0.4438      2.100e-13   1.030       0.586        0.0346    0.4553
+4        0.3492    0.3492      5.368e-13   0.963       0.614        0.0707    0.2887
+8        0.4871    0.4872      1.221e-13   1.060       0.573        0.0256    0.1668
 12       0.4556    0.4556      1.747e-13   1.038       0.582        0.0319    0.1167
 16       0.4321    0.4321      2.241e-13   1.021       0.589        0.0379    0.0897
 24       0.3980    0.3980      3.164e-13   0.997       0.599        0.0486    0.0612
