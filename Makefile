@@ -5,15 +5,17 @@ generated := build/include
 
 netlists := cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice \
 	cells/macro_schematic.spice cells/decoder.spice
-states := $(generated)/state_macro_schematic.spice $(generated)/state_access.spice $(generated)/state_array.spice $(generated)/state_row.spice
+states := $(generated)/state_macro_schematic.spice $(generated)/state_macro.spice \
+	$(generated)/state_access.spice $(generated)/state_array.spice $(generated)/state_row.spice
 stimuli := $(foreach bench,macro march_ends power retention,$(generated)/stimulus_$(bench).spice)
 layout_gds := build/layout/array.gds
+extracted := build/extracted/array_ordered.spice
 magic := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists unit-tests test footer-sweep macro clean crossings worst-pattern layout
 
-all: $(cosim_lib) netlists $(layout_gds)
+all: $(cosim_lib) netlists $(layout_gds) $(extracted)
 
 netlists: $(netlists) $(states) $(stimuli)
 
@@ -34,12 +36,15 @@ cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice 
 cells/decoder.spice: cells/gen/decoder.tcl
 	tclsh $<
 
-# start states of the benches: the schematic macro with its latches set
-# for word 0, or for word 10 in the access bench, the array alone and one row
+# start states of the benches: the schematic macro, the macro on the
+# extracted array (latches set for word 0, or for word 10 in the access
+# bench), the array alone and one row
 $(generated)/state_macro_schematic.spice: scripts/cellstate.tcl
 	tclsh $< 16 xmacro.xarray.xr hierarchical $@ xmacro 0
+$(generated)/state_macro.spice: scripts/cellstate.tcl
+	tclsh $< 16 xmacro.xarray.xr flat $@ xmacro 0
 $(generated)/state_access.spice: scripts/cellstate.tcl
-	tclsh $< 16 xmacro.xarray.xr hierarchical $@ xmacro 10
+	tclsh $< 16 xmacro.xarray.xr flat $@ xmacro 10
 $(generated)/state_array.spice: scripts/cellstate.tcl
 	tclsh $< 16 xarray.xr hierarchical $@
 $(generated)/state_row.spice: scripts/cellstate.tcl
@@ -68,6 +73,13 @@ $(layout_gds): layout/array.tcl
 	$(magic) layout/array.tcl
 layout:
 	$(magic) layout/array.tcl
+
+# the extracted array in the schematic's device order, which the macro benches
+# simulate (signoff/cahrel.toml names it)
+build/extracted/array.spice: $(layout_gds) cells/array.spice cells/row.spice cells/bitcell.spice signoff/array.toml
+	signoff extract signoff/array.toml array
+$(extracted): build/extracted/array.spice scripts/order_netlist.tcl
+	tclsh scripts/order_netlist.tcl $< $@
 
 footer-sweep:
 	tclsh scripts/footer_sweep.tcl

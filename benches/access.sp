@@ -1,7 +1,6 @@
 * cahrel access: read word 10 from standby, wordline to data and split at se
 .include ../build/include/state_access.spice
-.include ../cells/array_schematic.spice
-.include ../cells/macro_schematic.spice
+.include ../cells/macro.spice
 
 .param vdd=1.8 inv=0 wire=1
 
@@ -26,7 +25,7 @@ xaddress3 vdd_host 0 0 vdd_host vdd_host a3 sky130_fd_sc_hd__buf_2
 
 xmacro a0 a1 a2 a3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ en wle pre_n we se vdd 0 macro_schematic
++ en wle pre_n we se vdd 0 macro
 
 * output loads: a register input and 30 um of wire
 cq0 q0 0 5f
@@ -47,7 +46,7 @@ cq14 q14 0 5f
 cq15 q15 0 5f
 
 .control
-save v(vdd) v(xmacro.wl10) v(xmacro.se_column) v(xmacro.xarray.xr10.vg)
+save v(vdd) v(xmacro.wl10) v(xmacro.se_column) v(xmacro.xarray.xr10_vg)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xmacro.bl0) v(xmacro.bl1) v(xmacro.bl2) v(xmacro.bl3) v(xmacro.bl4) v(xmacro.bl5) v(xmacro.bl6) v(xmacro.bl7)
 + v(xmacro.bl8) v(xmacro.bl9) v(xmacro.bl10) v(xmacro.bl11) v(xmacro.bl12) v(xmacro.bl13) v(xmacro.bl14) v(xmacro.bl15)
@@ -56,10 +55,10 @@ save v(vdd) v(xmacro.wl10) v(xmacro.se_column) v(xmacro.xarray.xr10.vg)
 tran 10p 14n 0 200p
 let vhalf = v(vdd)[0] / 2
 let rail = v(vdd)[0]
-meas tran vg_standby find v(xmacro.xarray.xr10.vg) at=1n
+meas tran vg_standby find v(xmacro.xarray.xr10_vg) at=1n
 
 * fg's fall couples through the footer's gate-drain capacitance as en falls
-meas tran vg_undershoot min v(xmacro.xarray.xr10.vg) from=12n to=14n
+meas tran vg_undershoot min v(xmacro.xarray.xr10_vg) from=12n to=14n
 meas tran t_wl when v(xmacro.wl10)=vhalf rise=1
 meas tran t_se when v(xmacro.se_column)=vhalf rise=1
 let start_errors = 0

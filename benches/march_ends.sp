@@ -2,15 +2,14 @@
 .include include/sequencer_pins.spice
 .include include/host.spice
 .include ../build/include/stimulus_march_ends.spice
-.include ../build/include/state_macro_schematic.spice
-.include ../cells/array_schematic.spice
-.include ../cells/macro_schematic.spice
+.include ../build/include/state_macro.spice
+.include ../cells/macro.spice
 
 .param vdd=1.8 inv=0 wire=1
 
 xmacro a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ en wle pre_n we se vdd vss macro_schematic
++ en wle pre_n we se vdd vss macro
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -21,18 +20,24 @@ aclock [clk] clock_source
 .control
 set rows = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 set prefix = xmacro.xarray.xr
-set sep = .
+set sep = _
 set wordline = xmacro.wl
 let period = 2.5n
 let first_edge = 5n + 4 * period
 
 set inv = 0
+* standby state from a short transient, so that the long one keeps
+* only the nodes its checks read
 .include include/cell_save.spice
+save v(vdd)
+tran 1p 2p
+.include include/cell_check.spice
+set op_bad = "$&op_errors"
+destroy all
+delete all
 save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 save v(xmacro.wl0) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl15)
 tran 20p 350n 0 1n
-.include include/cell_check.spice
-set op_bad = "$&op_errors"
 let since = time - first_edge
 setscale since
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2

@@ -194,8 +194,7 @@ are named by their configuration and bench.
      - serious
      - The macro and power benches keep the schematic array
        (``array_schematic``), and the faults are aimed at the retention row
-       and the array's LVS. The access and march_ends benches keep it as
-       well for now (X3).
+       and the array's LVS.
      - The README's record of the whole run.
    * - L5
      - The extracted array holds no row subcircuit.
@@ -222,16 +221,16 @@ are named by their configuration and bench.
        not caught yet, because its run at ss_cold needs gmin stepping and is
        void (pending list).
    * - X3
-     - At fs_cold the operating point of the macro on the extracted array,
-       and of the array alone behind a footer gate driver, fails its first
-       Newton solve. Dynamic or true gmin stepping and source stepping then
-       drop the nodesets and land every cell at q = qb, so the access and
-       march_ends benches lose their standby state. The same benches on the
-       schematic array converge directly, and options (KLU, itl1, pivot
-       tolerances, vg and line nodesets) did not help.
+     - At fs_cold the operating point of the macro on the extracted array
+       failed its first Newton solve, and gmin stepping then dropped the
+       nodesets and landed every cell at q = qb, so the access and
+       march_ends benches lost their standby state. The same circuit with
+       its devices in the schematic's order converges directly. KLU, itl1,
+       pivot tolerances and nodesets on vg and the lines did not help.
      - serious
-     - The access and march_ends benches keep the schematic array with the
-       extracted wire loads. Their rows on the extracted array are open.
-     - ``scripts/runcheck.tcl`` voids any run that needed stepping. The
-       pending list holds the extracted rows.
-
+     - The macro benches simulate signoff's extraction with its devices put
+       in the schematic's order by ``scripts/order_netlist.tcl``
+       (``extracted`` in ``signoff/cahrel.toml``), the same devices, nets and
+       capacitors.
+     - ``scripts/runcheck.tcl`` voids any run that needed stepping, and
+       ``access`` and ``march_ends`` at every corner.

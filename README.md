@@ -7,8 +7,9 @@ joins the row's virtual ground (vg) to VSS, and only the addressed row's
 footer is on. An idle row's vg floats up until the footer's off current
 equals the leakage of its sixteen cells, which cuts the array's standby
 leakage to under a fifth of its leakage with every footer on (fast corner,
-100 C, schematic). The macro is transistor-level SPICE on nfet_01v8 and
-pfet_01v8 only, for 1.62 to 1.98 V and 0 to 100 C.
+100 C, extracted array). The macro is transistor-level SPICE on nfet_01v8 and
+pfet_01v8 only, for 1.62 to 1.98 V and 0 to 100 C, and the array with its
+footers is drawn in Magic (`layout/array.tcl`).
 
 ```
             a0..a3  en  wle            pre_n      we   d0..d15    se
@@ -26,52 +27,59 @@ pfet_01v8 only, for 1.62 to 1.98 V and 0 to 100 C.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated
-in ngspice by the whole run `signoff run signoff/cahrel.toml` of `.ci/run` on
-a clean clone (verdict SIGNOFF OPEN, every open item on `signoff/pending`),
-with the bench named in the table. The worst column is over the five corners
-of the configuration, and for the two offset rows over 20 fixed-seed
-mismatch samples at each corner.
+Every figure below is from the whole run `signoff run signoff/cahrel.toml` of
+`.ci/run` on a clean clone (verdict SIGNOFF OPEN, every open item on
+`signoff/pending`), with the bench named in the table. The netlist column
+says whether the array in that bench was the extracted layout or the
+schematic. Every other block is a schematic. The worst column is over the
+five corners of the configuration, and for the two offset rows over 20
+fixed-seed mismatch samples at each corner.
 
-| row | limit | tt | worst | bench |
-|---|---|---|---|---|
-| function_typical: errors through standby, disturbance, wake, read, write and read back | 0 | 0 | tt only | macro |
-| function_corners: the same at every corner | 0 | 0 | 0 at every corner | macro |
-| march_all: checkerboard and inverse on all 16 words | 0 | 0 | 0 at every corner | macro |
-| march_ends: words 0, 7, 8 and 15 | 0 | 0 | 0 at every corner | march_ends |
-| access_time: wordline to valid q, row from standby | 5 ns (stretch 4 ns) | 2.73 ns | 2.80 ns, fs_cold | access |
-| bitline_split at se, signed | at least 0 V | 1.757 V | 1.585 V, fs_cold | access |
-| sa_offset_sigma | at most 0.54 V | 10.9 mV | 12.8 mV, sf_hot | offset |
-| split over offset sigma (goal) | at least 3 | 161 | 124 | access, offset |
-| retention: errors after droop, bounce and 1 ms of standby | 0 | 0 | 0 | retention |
-| retention_mismatch: the same over 20 samples | 0 | 0 | 0 in all 100 samples | retention |
-| leakage_ratio at ff_hot (stretch 0.2) | at most 0.333 | 0.049 | 0.185, ff_hot | leakage |
-| power, reads and writes alternating at 50 MHz | at most 0.5 mW | 0.181 mW | tt only | power |
+@RESULTS@
 
 The leakage row is set at ff_hot alone, and its tt figure is given for
-comparison. The retention bench also prints the standby vg and the least
-cell split just before the wake. At fs_cold these are 0.48 V and 1.14 V.
-The model, the sequencer's own bench, reset test and flow, the drawn array
-and the planted faults are not built yet, and `signoff/pending` lists them
-with every row that is not met.
+comparison. The access, march_ends and leakage benches simulate signoff's
+extraction of the drawn array with its devices put in the schematic's order
+by `scripts/order_netlist.tcl`, because in Magic's order the operating
+point of the macro at fs_cold fails its first Newton solve (design review,
+X3).
+
+`signoff run signoff/array.toml` judges the drawn array alone: zero DRC
+errors in Magic and KLayout, an LVS match of its 1552 devices and 66 ports,
+and the leakage ratio at ff_hot on the extracted netlist (0.185). The
+array measures 66.85 by 91.85 um, 6140 um2 with both row ends, which is
+24.0 um2 a bit. The cell is 2.2 by 5.7 um under ordinary logic rules, and
+the footers at the two row ends take about 47 % of the area. The layout note
+(`doc/layout.md`) gives the extracted capacitances against the schematic's
+estimates, the vg strap drop and the vg undershoot.
+
+![left row end and four columns of rows 0 and 1](doc/layout.png)
 
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff`, besides
-ngspice 45 with d_cosim, Verilator and the sky130A kit under `$PDK_ROOT`.
-`signoff run signoff/cahrel.toml` judges every row of the locked limits at
-every corner, and its last line is the verdict. Only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+ngspice 45 with d_cosim, Verilator, Magic, netgen, KLayout and the sky130A
+kit under `$PDK_ROOT`. `signoff run signoff/cahrel.toml` judges every row
+of the locked limits at every corner, and `signoff run signoff/array.toml`
+judges the drawn array. The last line of each is the verdict. Only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make macro` | builds the sequencer library and the typed netlists, then runs the macro bench at tt |
+| `make macro` | builds the sequencer library, the typed netlists and the layout, then runs the macro bench at tt |
 | `make test` | builds everything, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-`make footer-sweep` runs the footer sizing sweep, which is outside CI (see
-`doc/footer_sizing.md`).
+These targets run outside CI, and their results are kept in `doc/`:
+
+| target | what it does | record |
+|---|---|---|
+| `make footer-sweep` | footer width sweep, leakage by device and the current balance on vg | `doc/footer_sizing.md` |
+| `make crossings` | each block's shortest bench at the crossings that the five corners leave out, and the wire loads 15 % either side | `doc/crossings.md` |
+| `make worst-pattern` | the gated-ground paper's worst threshold pattern at 3 sigma and beyond on one row | `doc/worst_pattern.md` |
+| `make layout` | draws `build/layout/array.gds` again | `doc/layout.md` |
 
 ## Macro ports
 
@@ -112,7 +120,12 @@ In the benches the sequencer runs through ngspice's d_cosim under Verilator
 100 ps edges and a sky130_fd_sc_hd__buf_2 on each output. Its clock is a
 d_source event vector typed with the host stimulus by `scripts/stimulus.tcl`,
 which starts only when the accesses do, so that ngspice can take long steps
-through the 1 ms of standby.
+through the 1 ms of standby. The d_cosim wrapper drives every output high
+until the first clock edge or the end of reset, and gates in
+`benches/include/sequencer_pins.spice` hold the pins low meanwhile, because
+d_cosim drops a first change that matches its uninitialised stored value
+(failure note on d_cosim's first edge). Every bench that uses the sequencer
+must hold rst_n low from the start of the run.
 
 ## Design
 
@@ -120,56 +133,49 @@ through the 1 ms of standby.
 |---|---|---|
 | bitcell | `cells/bitcell.spice` | pull-down 0.64/0.15, access 0.42/0.15, pull-up 0.42/0.5 um |
 | row | `cells/row.spice` | 16 cells on one vg, footer 24/0.15 um |
-| array | `cells/array.spice` | 16 rows |
+| array | `cells/array.spice` | 16 rows, drawn by `layout/array.tcl` |
 | decoder | `cells/decoder.spice` | NAND3 and NAND2 predecode, row NAND, fg inverter, wle NAND and wl inverter |
 | precharge | `cells/precharge.spice` | two 0.42 um pull-ups and a 0.42 um equaliser |
 | sense_amp | `cells/sense_amp.spice` | StrongARM latch with 2/0.3 um inputs, NOR SR latch, output inverter |
 | write_driver | `cells/write_driver.spice` | cross-coupled pull-ups enabled by we, 1 um pull-down stacks |
 | ctrl_driver | `cells/ctrl_driver.spice` | four inverters up to 9/20 um |
-| macro | `cells/macro.spice` | instances and estimated wire loads |
+| macro | `cells/macro.spice` | instances and wire loads outside the array, on the drawn array (access, march_ends) |
+| macro_schematic | `cells/macro_schematic.spice`, `cells/array_schematic.spice` | the same on a schematic copy of the array that carries its wire loads |
 
-The row, array, macro and decoder netlists are typed by the Tcl scripts in
-`cells/gen/`, which hold their sizes and are committed beside their output.
-Wire loads are cw_* capacitors with their length and capacitance per micron
-beside them.
+The row, array and macro netlists and their schematic copies are typed by
+`cells/gen/netlists.tcl`, the decoder by `cells/gen/decoder.tcl`, and each is
+committed beside its generator. Once the array was drawn its own wires left
+`cells/array.spice`, since LVS refuses ideal elements. The schematic copy
+(`array_schematic`, `row_schematic`, `bitcell_schematic`) keeps them as
+cw_* capacitors at the values that extraction found, so that signoff's
+extraction never replaces it. The macro and power benches use it, and the
+retention bench takes one `row_schematic` with its
+bitline and line loads from the extracted array. Every wire load is written
+`{C*wire}`, and the crossings move the parameter wire by 15 %.
 
 The pull-up is drawn long because a 0.42/0.15 um pfet_01v8 leaks about four
 orders of magnitude more than a 0.5 um one at full drain voltage in this
-kit. With the long pull-up the pull-ups carry 3.2 % of the row's footer-on
-leakage at ff_hot, most of it junction and gate-induced drain leakage. The
-footer width is the narrowest in `make footer-sweep` that keeps the read vg
-rise under 100 mV at ff_hot and sf_hot.
+kit. With a short pull-up the floating vg climbs near vdd and every cell
+loses its data. The footer width is the narrowest in `make footer-sweep`
+that keeps the read vg rise under 100 mV at ff_hot and sf_hot. It is drawn
+as one 12 um finger at each row end, because fingers narrow enough to share
+drains fall into a leakier model bin.
 
-Every simulation runs with gmin of 1e-17 (`spice.options` in
-`signoff/cahrel.toml`), because at fs_cold a gmin of 1e-15 set the floating
-vg. Every deck that starts from an operating point sets each cell and each
-sense amplifier latch from its pattern with `.nodeset` (typed by
-`scripts/cellstate.tcl`), prints the least cell split and counts a cell
-whose split is under 0.8 of its own supply as an error. Its post step,
-`scripts/opcheck.tcl`, voids a run whose operating point came from ngspice's
-transient fallback. `doc/design_review.rst` keeps the review of the plan and
-`doc/failures/` the design failures met so far.
+Every simulation runs with gmin of 1e-17 (`spice.options`), because at
+fs_cold a gmin of 1e-15 set the floating vg. Every deck that starts from an
+operating point sets each cell and each sense amplifier latch from its
+pattern with `.nodeset` (typed into `build/include` by
+`scripts/cellstate.tcl`), and takes its standby state from the first point
+of its transient. `benches/include/cell_check.spice` prints the least cell
+split signed by the pattern and counts a cell under 0.8 of its own supply
+as an error. `benches/include/access_check.spice` checks each access of a
+sequencer bench: its wordline must pulse, and a read must return the word.
+A bench prints no data figure when an access is missing. The post step
+`scripts/runcheck.tcl` voids a run whose operating point needed gmin or
+source stepping or the transient fallback, or that lost an access.
+`doc/design_review.rst` keeps the review of the plan and `doc/failures/`
+the design failures met so far.
 
 ## Run time
 
-CPU time of one run at tt (`/usr/bin/time` around `signoff sim ... --corner tt`,
-which includes signoff's own start-up), single-threaded ngspice on this
-8-core machine while other runs shared it:
-
-| bench | what one run holds | CPU |
-|---|---|---|
-| macro | two patterns, each from an operating point, 1 ms of standby and 48 accesses | 30 min (17 min in the whole run) |
-| march_ends | 16 accesses | 9.0 min |
-| access | one read from standby | 61 s |
-| offset | one mismatch sample, 120 se cycles | 7 s |
-| retention | two patterns times two starts, each with 1 ms of standby | 53 s |
-| leakage | two operating points and transients of the array | 17 s |
-| power | 8 accesses | 7.6 min |
-
-A whole `signoff run signoff/cahrel.toml` holds one macro run at each of the
-five corners, 100 offset and 100 retention samples and the shorter benches.
-In `.ci/run` it took 27 minutes of wall time and 190 CPU minutes on 8 cores,
-with each macro run at about 17 minutes. The per-bench times above were
-taken earlier on a more loaded machine and with an analog clock in the
-sequencer benches, so they are upper bounds. On a 2-core machine the whole
-run takes about 95 minutes by the same CPU total.
+@RUNTIME@

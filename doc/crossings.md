@@ -28,7 +28,7 @@ The script then reads each run's log, keeps the figures that rows judge, and mar
 
 ## Schematic and extracted figures
 
-In these runs the access and leakage benches simulated the extracted array, since `signoff/cahrel.toml` gives the array its layout key, with the other blocks as schematics. The access bench has since moved to the schematic array with its extracted wire loads, because at fs_cold the macro's operating point on the extracted array needs gmin stepping (pending list). The retention bench keeps its schematic row with the extracted array's line loads, and the offset bench and the block decks are schematics. The netlist column of the table says which for every case, read from the run's netlist folder.
+The access and leakage benches simulate the extracted array, since `signoff/cahrel.toml` gives the array its layout key, with the other blocks as schematics. These runs used signoff's extraction in Magic's device order, and none of them needed gmin stepping. The benches now take the same netlist in the schematic's device order (`scripts/order_netlist.tcl`), because at fs_cold the macro's operating point failed in Magic's order. The retention bench keeps its schematic row with the extracted array's line loads, and the offset bench and the block decks are schematics. The netlist column of the table says which for every case, read from the run's netlist folder.
 
 ## Findings
 
@@ -42,7 +42,7 @@ The wire loads move the access time by under 2% and leave retention without erro
 
 ## Table
 
-The table was made by `make crossings` (three cases at a time) on the sources of the commit that added it, with the access bench on the extracted array. The run took 641 s of wall time and 30 CPU minutes, and exited 1 because retention could not run at ff_cold.
+The table was made by `make crossings` (three cases at a time) on the sources of the commit that added it. The run took 641 s of wall time and 30 CPU minutes, and exited 1 because retention could not run at ff_cold.
 
 | bench | crossing | conditions | figure | value | limit | status | netlist |
 |---|---|---|---|---|---|---|---|

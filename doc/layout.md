@@ -161,10 +161,10 @@ The leakage row on the extracted array at ff_hot gave a ratio of 0.185
 When en falls at the end of an access, fg's fall couples through the
 footer's gate-drain capacitance and pulls the row's vg below vss before
 the row's leakage lifts it again. The access bench prints the least vg of
-the row it read in the 2 ns after en falls (`vg_undershoot`). Run on the
-extracted array (`signoff sim signoff/cahrel.toml access --corner tt,ff_hot`
-while the access bench held the macro on that array), it was -58 mV at tt
-and -52 mV at ff_hot, against -73 mV at ss_cold on the first schematic. The pull-down sources then sit about
+the row it read in the 2 ns after en falls (`vg_undershoot`). On the
+extracted array it is -58 mV at tt and -52 mV at ff_hot
+(`signoff sim signoff/cahrel.toml access --corner tt,ff_hot`), against
+-73 mV at ss_cold on the first schematic. The pull-down sources then sit about
 50 mV below their bodies, too little to forward-bias the junctions.
 
 ## Picture
