@@ -169,8 +169,11 @@ are named by their configuration and bench.
    * - M6
      - The whole run would not fit CI's 120 minutes on two cores.
      - serious
-     - The benches take their operating point from the transient, and the
-       march on the end words takes a 1 ns largest step.
+     - The retention bench takes its standby state from the first point of
+       its transient, with no operating point of its own, and the march on
+       the end words takes a 1 ns largest step. The macro benches check the
+       standby state on a 2 ps transient, so that the long one saves only
+       the nodes its checks read.
      - The README's record of the whole run.
    * - L1
      - The model's agreement figure was mostly the clock.

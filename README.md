@@ -27,18 +27,34 @@ footers is drawn in Magic (`layout/array.tcl`).
 
 ## Results
 
-Every figure below is from the whole run `signoff run signoff/cahrel.toml` of
-`.ci/run` on a clean clone (verdict SIGNOFF OPEN, every open item on
-`signoff/pending`), with the bench named in the table. The netlist column
-says whether the array in that bench was the extracted layout or the
-schematic. Every other block is a schematic. The worst column is over the
+Every figure below is from the whole runs `signoff run signoff/cahrel.toml`
+(verdict SIGNOFF OPEN, every open item on `signoff/pending`) and
+`signoff run signoff/array.toml` (SIGNOFF PASS) of `.ci/run` on a clean
+clone, with the bench named in the table, except the leakage ratio at tt.
+The last column says whether the array in that bench was the extracted
+layout or the schematic. Every other block is a schematic. The worst column is over the
 five corners of the configuration, and for the two offset rows over 20
 fixed-seed mismatch samples at each corner.
 
-@RESULTS@
+| row | limit | tt | worst | bench | array in the bench |
+|---|---|---|---|---|---|
+| function_typical: errors through standby, disturbance, wake, read, write and read back | 0 | 0 | tt only | macro | schematic |
+| function_corners: the same at every corner | 0 | 0 | 0 at every corner | macro | schematic |
+| march_all: checkerboard and inverse on all 16 words | 0 | 0 | 0 at every corner | macro | schematic |
+| march_ends: words 0, 7, 8 and 15 | 0 | 0 | 0 at every corner | march_ends | extracted |
+| access_time: wordline to valid q, row from standby | 5 ns (stretch 4 ns) | 2.74 ns | 2.85 ns, fs_cold | access | extracted |
+| bitline_split at se, signed | at least 0 V | 1.272 V | 1.154 V, fs_cold | access | extracted |
+| sa_offset_sigma | at most 0.54 V | 10.9 mV | 12.8 mV, sf_hot | offset | none (sense amplifier alone) |
+| split over offset sigma (goal) | at least 3 | 117 | 90.5 | access, offset | extracted |
+| retention: errors after droop, bounce and 1 ms of standby | 0 | 0 | 0 at every corner | retention | schematic row, extracted loads |
+| retention_mismatch: the same over 20 samples | 0 | 0 | 0 in all 100 samples | retention | schematic row, extracted loads |
+| leakage_ratio at ff_hot (stretch 0.2) | at most 0.333 | 0.055 | 0.185, ff_hot | leakage | extracted |
+| array_leakage_ratio at ff_hot (`signoff/array.toml`) | at most 0.333 | | 0.185, ff_hot | leakage | extracted |
+| power, reads and writes alternating at 50 MHz | at most 0.5 mW | 0.204 mW | tt only | power | schematic |
 
 The leakage row is set at ff_hot alone, and its tt figure is given for
-comparison. The access, march_ends and leakage benches simulate signoff's
+comparison (`signoff sim signoff/cahrel.toml leakage --corner tt`). The
+access, march_ends and leakage benches simulate signoff's
 extraction of the drawn array with its devices put in the schematic's order
 by `scripts/order_netlist.tcl`, because in Magic's order the operating
 point of the macro at fs_cold fails its first Newton solve (design review,
@@ -178,4 +194,26 @@ the design failures met so far.
 
 ## Run time
 
-@RUNTIME@
+CPU time of one run, single-threaded ngspice on this 8-core machine while
+other runs shared it (`/usr/bin/time` around `signoff sim ... --corner`,
+which includes signoff's own start-up):
+
+| bench | what one run holds | CPU |
+|---|---|---|
+| macro | two patterns, each with a standby check, 1 ms of standby and 48 accesses | 12.4 min at tt |
+| march_ends | 16 accesses on the extracted array | 10.1 min at fs_cold |
+| power | 8 accesses | 3.8 min at tt |
+| access | one read from standby on the extracted array | about 80 s |
+| retention | two patterns times two starts, each with 1 ms of standby | 20 s at tt |
+| leakage | standby and every footer on, transients of the extracted array | 21 s at ff_hot |
+| offset | one mismatch sample, 120 se cycles | 7 s |
+
+A whole `.ci/run` holds one macro, march_ends and access run at each of the
+five corners, 100 offset and 100 retention samples, the leakage and power
+runs, `signoff/array.toml` with its DRC, LVS and extraction, and the two
+planted faults. On a clean clone with an empty HOME it took 30.9 minutes
+of wall time and 216 CPU minutes (user plus system) on 8 cores, with
+SIGNOFF PASS for the array and SIGNOFF OPEN for the macro. That is 16 CPU
+minutes over the budget of 200 (pending list), and a 2-core machine would
+need about 110 minutes of the 120 that CI allows. The block decks run only
+under `signoff sim`, since no row uses them.
