@@ -26,16 +26,7 @@ let period = 2.5n
 let first_edge = 5n + 4 * period
 
 set inv = 0
-* standby state from a short transient, so that the long one keeps
-* only the nodes its checks read; reset starts the sequencer afresh
-.include include/cell_save.spice
-save v(vdd)
-tran 1p 2p
-.include include/cell_check.spice
-set op_bad = "$&op_errors"
-destroy all
-delete all
-reset
+.include include/standby_check.spice
 save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 save v(xmacro.wl0) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl15)
 tran 20p 350n 0 1n

@@ -39,7 +39,7 @@ if {$points == 0} {
 if {[regexp -line {Transient op (started|finished)} $text]} {
     fail "$log: an operating point converged only by the transient fallback, so the run is void"
 }
-if {[regexp -line -nocase {^Note: Starting (dynamic |true )?(gmin|source) stepping} $text line]} {
+if {[regexp -line -nocase {^Note: Starting (\w+ )?(gmin|source) stepping} $text line]} {
     fail "$log: an operating point needed stepping ($line), which drops the nodesets, so the run is void"
 }
 

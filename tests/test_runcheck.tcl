@@ -31,3 +31,7 @@ foreach case {unpaired garbled} {
 lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_stepping.log] code output
 check runcheck_stepping_fails [expr {$code != 0}] $output
 check runcheck_stepping_says_why [string match "*needed stepping*" $output] $output
+
+# true gmin stepping, which ngspice names spice3 gmin stepping, drops them too
+lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_spice3_stepping.log] code output
+check runcheck_spice3_stepping_fails [expr {$code != 0}] $output
