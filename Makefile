@@ -46,7 +46,7 @@ $(generated)/state_macro.spice: scripts/cellstate.tcl
 $(generated)/state_access.spice: scripts/cellstate.tcl
 	tclsh $< 16 xmacro.xarray.xr flat $@ xmacro 10
 $(generated)/state_array.spice: scripts/cellstate.tcl
-	tclsh $< 16 xarray.xr hierarchical $@
+	tclsh $< 16 xarray.xr flat $@
 $(generated)/state_row.spice: scripts/cellstate.tcl
 	tclsh $< 1 xr hierarchical $@ top 0
 

@@ -173,7 +173,9 @@ are named by their configuration and bench.
        its transient, with no operating point of its own, and the march on
        the end words takes a 1 ns largest step. The macro benches check the
        standby state on a 2 ps transient, so that the long one saves only
-       the nodes its checks read.
+       the nodes its checks read. The cells start from ties in place of
+       nodesets (X5), which took most of each operating point of the whole
+       macro.
      - The README's record of the whole run.
    * - L1
      - The model's agreement figure was mostly the clock.
@@ -220,9 +222,12 @@ are named by their configuration and bench.
      - serious
      - The leakage bench gives no ratio when a cell has lost its data, and
        the planted pull-up fault is aimed at the retention row.
-     - The fault ``pull_up_min_length`` in ``signoff/cahrel.toml``. It is
-       not caught yet, because its run at ss_cold needs gmin stepping and is
-       void (pending list).
+     - The fault ``pull_up_min_length`` in ``signoff/cahrel.toml``. With
+       nodesets its run at ss_cold needed gmin stepping and was void, so it
+       was not caught; with the cells held by ties (X5) that run converges,
+       and the retention row reads 32 errors there (``signoff run
+       signoff/cahrel.toml --only faults``). A second circuit fault,
+       ``footer_low_threshold`` (X4), is caught by the leakage row.
    * - X3
      - At fs_cold the operating point of the macro on the extracted array
        failed its first Newton solve, and gmin stepping then dropped the
@@ -237,3 +242,36 @@ are named by their configuration and bench.
        capacitors.
      - ``scripts/runcheck.tcl`` voids any run that needed stepping, and
        ``access`` and ``march_ends`` at every corner.
+   * - X4
+     - A footer drawn in the low-threshold nfet, a device a designer might
+       pick for a stronger pull-down on vg in reads, leaks so much when off
+       that standby vg stays low; the array then leaks nearly as much as
+       with every footer on. LVS cannot object, since the schematic would
+       name the same device.
+     - serious
+     - The footer is the standard nfet_01v8; the leakage row at ff_hot on
+       the extracted array judges the ratio.
+     - The fault ``footer_low_threshold`` in ``signoff/cahrel.toml``: with
+       it the leakage bench at ff_hot gave a ratio of 0.843 against the
+       row's 0.333 (``signoff sim signoff/cahrel.toml leakage --corner
+       ff_hot`` on a patched copy).
+   * - X5
+     - Nodesets cost and failed. ngspice clears the whole matrix row of every
+       nodeset node against every circuit node in each iteration that holds
+       the nodesets: on the extracted macro, with two nodesets a cell, one
+       operating point took about 80 s of CPU, most of the end-word march's
+       operating-point time. And wherever the first Newton solve failed,
+       gmin stepping dropped the nodesets, so the retention bench at the
+       ff, 0 C crossing and the planted pull-up fault at ss_cold gave void
+       runs.
+     - serious
+     - ``scripts/cellstate.tcl`` gives each cell node a behavioural source
+       that ties the node that the pattern puts high to vdd through 1 mS at
+       time 0 alone and is open afterwards. The tie is part of the circuit
+       through every kind of stepping, so ``scripts/runcheck.tcl`` voids
+       stepping only in a deck that still holds nodesets; the state check
+       after each operating point still counts any cell off its pattern.
+     - ``tests/test_cellstate.tcl`` and ``tests/test_runcheck.tcl``; the
+       access bench gave the same access time and split at tt and fs_cold
+       as with nodesets (2.7443 and 2.85408 ns), and the retention bench
+       at the ff, 0 C crossing converges and holds.

@@ -1,16 +1,27 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/cellstate.tcl ROWS PREFIX NAMING NODESET_FILE ?MACRO WORD?
+# usage: tclsh scripts/cellstate.tcl ROWS PREFIX NAMING STATE_FILE ?MACRO WORD?
 #
-# Types the .nodeset lines that start every cell from its pattern: cell (row
-# r, column c) holds (r + c) mod 2, inverted where the deck's parameter inv
-# is 1. Row r is the instance PREFIXr, and NAMING is hierarchical for a
+# Types the elements that start every cell from its pattern: cell (row r,
+# column c) holds (r + c) mod 2, inverted where the deck's parameter inv is
+# 1. Row r is the instance PREFIXr, and NAMING is hierarchical for a
 # schematic (PREFIXr.xcc.q) or flat for an extracted array (PREFIXr_xcc_q).
 # With MACRO and WORD, the output latch of every sense amplifier of that
 # macro instance (top for sense amplifiers at the top level) starts at the
 # complement of the word that is read first.
+#
+# Each node of a cell gets a behavioural current source that, in the
+# operating point alone (time 0), ties it to the supply node vdd through
+# 1 mS if the pattern puts it high, and is open otherwise and at every later
+# time. The high node of a holding cell sits within microvolts of vdd, so
+# the tie leaves the standby state as it is, while the low node and vg
+# settle where the cell's own leakage puts them. Unlike a .nodeset, the tie
+# is part of the circuit through every kind of stepping, and it costs
+# nothing per iteration: ngspice clears the whole matrix row of each
+# nodeset node against every circuit node in each iteration that holds the
+# nodesets, which on the whole macro took most of the operating point.
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/cellstate.tcl ROWS PREFIX hierarchical|flat NODESET_FILE ?MACRO WORD?"
+    puts stderr "usage: tclsh scripts/cellstate.tcl ROWS PREFIX hierarchical|flat STATE_FILE ?MACRO WORD?"
     exit 2
 }
 
@@ -19,14 +30,21 @@ proc node {prefix naming row column name} {
     return "$prefix$row${separator}xc$column$separator$name"
 }
 
-proc nodeset_lines {rows prefix naming} {
+# the tie of one node: high is an expression of inv that is 1 where the
+# pattern puts the node high and 0 where it puts it low; its braces stand in
+# parentheses, since numparam puts the expression's text into a behavioural
+# source unevaluated, and 1-abs(...) * (...) would bind the wrong way
+proc tie {name node high} {
+    return "b$name $node 0 I = (\{$high\}) * ((time > 0) ? 0 : 1e-3 * (v($node) - v(vdd)))"
+}
+
+proc cell_lines {rows prefix naming} {
     set lines {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < 16} {incr column} {
             set bit [expr {($row + $column) % 2}]
-            set q [node $prefix $naming $row $column q]
-            set qb [node $prefix $naming $row $column qb]
-            lappend lines ".nodeset v($q)=\{vdd*abs($bit-inv)\} v($qb)=\{vdd*(1-abs($bit-inv))\}"
+            lappend lines [tie hold_r${row}_c${column}_q [node $prefix $naming $row $column q] "abs($bit-inv)"]
+            lappend lines [tie hold_r${row}_c${column}_qb [node $prefix $naming $row $column qb] "1-abs($bit-inv)"]
         }
     }
     return $lines
@@ -37,7 +55,8 @@ proc latch_lines {macro word} {
     for {set column 0} {$column < 16} {incr column} {
         set bit [expr {($word + $column) % 2}]
         set latch [expr {$macro eq "top" ? "xsense$column" : "$macro.xsense$column"}]
-        lappend lines ".nodeset v($latch.state)=\{vdd*(1-abs($bit-inv))\} v($latch.state_b)=\{vdd*abs($bit-inv)\}"
+        lappend lines [tie hold_sa${column}_state $latch.state "1-abs($bit-inv)"]
+        lappend lines [tie hold_sa${column}_state_b $latch.state_b "abs($bit-inv)"]
     }
     return $lines
 }
@@ -46,7 +65,7 @@ if {[info exists argv0] && [file tail $argv0] eq "cellstate.tcl"} {
     if {[llength $argv] != 4 && [llength $argv] != 6} {
         usage
     }
-    lassign $argv rows prefix naming nodeset_file macro word
+    lassign $argv rows prefix naming state_file macro word
     if {![string is integer -strict $rows] || $rows < 1 || $rows > 16} {
         puts stderr "cellstate: ROWS must be from 1 to 16, not '$rows'"
         exit 2
@@ -59,7 +78,7 @@ if {[info exists argv0] && [file tail $argv0] eq "cellstate.tcl"} {
         puts stderr "cellstate: NAMING is hierarchical or flat, not '$naming'"
         exit 2
     }
-    set lines [nodeset_lines $rows $prefix $naming]
+    set lines [cell_lines $rows $prefix $naming]
     if {$macro ne ""} {
         if {![regexp {^[a-z][a-z0-9_.]*$} $macro] || ![string is integer -strict $word] || $word < 0 || $word > 15} {
             puts stderr "cellstate: MACRO is a node name and WORD a word from 0 to 15"
@@ -67,8 +86,8 @@ if {[info exists argv0] && [file tail $argv0] eq "cellstate.tcl"} {
         }
         lappend lines {*}[latch_lines $macro $word]
     }
-    file mkdir [file dirname $nodeset_file]
-    set channel [open $nodeset_file w]
+    file mkdir [file dirname $state_file]
+    set channel [open $state_file w]
     puts $channel "* generated by scripts/cellstate.tcl [join $argv { }]"
     puts $channel [join $lines \n]
     close $channel

@@ -1,12 +1,16 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/runcheck.tcl [LOG]
 #
-# Voids a run whose operating point came from ngspice's gmin or source
-# stepping or its transient fallback, none of which keeps the nodesets, so
-# a regenerative cell lands where the stepping left it, and a run of a
-# sequencer bench that saw fewer wordline pulses than its schedule holds,
-# so that a lost access never reads as a data error. LOG defaults to
-# run.log in $SIGNOFF_DIR.
+# Voids a run whose operating point came from ngspice's transient fallback,
+# or from gmin or source stepping in a deck that holds nodesets, since none
+# of these keeps the nodesets and a regenerative cell lands where the
+# stepping left it. The benches hold their cells with ties that are part of
+# the circuit through every kind of stepping (scripts/cellstate.tcl), so
+# stepping alone voids only a deck that still starts a node from a nodeset.
+# It also voids a run of a sequencer bench that saw fewer wordline pulses
+# than its schedule holds, so that a lost access never reads as a data
+# error. LOG defaults to run.log in $SIGNOFF_DIR, and the deck is the file
+# of the same name ending in .sp beside it.
 
 proc fail {message} {
     puts stderr "runcheck: $message"
@@ -39,8 +43,16 @@ if {$points == 0} {
 if {[regexp -line {Transient op (started|finished)} $text]} {
     fail "$log: an operating point converged only by the transient fallback, so the run is void"
 }
-if {[regexp -line -nocase {^Note: Starting (\w+ )?(gmin|source) stepping} $text line]} {
-    fail "$log: an operating point needed stepping ($line), which drops the nodesets, so the run is void"
+set deck "[file rootname $log].sp"
+if {![file readable $deck]} {
+    fail "cannot read the deck $deck"
+}
+set channel [open $deck r]
+set deck_text [read $channel]
+close $channel
+set nodesets [regexp -line -nocase {^\s*\.nodeset\s} $deck_text]
+if {$nodesets && [regexp -line -nocase {^Note: Starting (\w+ )?(gmin|source) stepping} $text line]} {
+    fail "$log: an operating point needed stepping ($line), which drops the nodesets of $deck, so the run is void"
 }
 
 # every accesses line must be followed by its expected count

@@ -1,4 +1,5 @@
-# operating points from the transient fallback, and lost accesses
+# operating points from the transient fallback or from stepping in a deck
+# with nodesets, and lost accesses; each case's deck is the .sp of its name
 
 lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_direct.log] code output
 check runcheck_direct_passes [expr {$code == 0}] $output
@@ -27,7 +28,7 @@ foreach case {unpaired garbled} {
     check runcheck_access_${case}_fails [expr {$code != 0}] $output
 }
 
-# an operating point reached by gmin stepping lost its nodesets
+# an operating point reached by gmin stepping lost the deck's nodesets
 lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_stepping.log] code output
 check runcheck_stepping_fails [expr {$code != 0}] $output
 check runcheck_stepping_says_why [string match "*needed stepping*" $output] $output
@@ -35,3 +36,13 @@ check runcheck_stepping_says_why [string match "*needed stepping*" $output] $out
 # true gmin stepping, which ngspice names spice3 gmin stepping, drops them too
 lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_spice3_stepping.log] code output
 check runcheck_spice3_stepping_fails [expr {$code != 0}] $output
+
+# the same stepping in a deck whose cells are held by ties keeps them
+lassign [run tclsh scripts/runcheck.tcl tests/cases/runcheck_stepping_ties.log] code output
+check runcheck_stepping_ties_passes [expr {$code == 0}] $output
+
+# a log whose deck is missing cannot be judged
+file copy -force tests/cases/runcheck_direct.log $scratch/runcheck_alone.log
+lassign [run tclsh scripts/runcheck.tcl $scratch/runcheck_alone.log] code output
+check runcheck_missing_deck_fails [expr {$code != 0}] $output
+check runcheck_missing_deck_says_why [string match "*cannot read the deck*" $output] $output

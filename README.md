@@ -179,16 +179,18 @@ drains fall into a leakier model bin.
 
 Every simulation runs with gmin of 1e-17 (`spice.options`), because at
 fs_cold a gmin of 1e-15 set the floating vg. Every deck that starts from an
-operating point sets each cell and each sense amplifier latch from its
-pattern with `.nodeset` (typed into `build/include` by
-`scripts/cellstate.tcl`), and takes its standby state from the first point
-of its transient. `benches/include/cell_check.spice` prints the least cell
+operating point holds each cell and each sense amplifier latch in its
+pattern with a tie: a behavioural source, typed into `build/include` by
+`scripts/cellstate.tcl`, that joins the node the pattern puts high to vdd
+through 1 mS at time 0 alone and is open afterwards. Each deck takes its
+standby state from the first point of its transient. `benches/include/cell_check.spice` prints the least cell
 split signed by the pattern and counts a cell under 0.8 of its own supply
 as an error. `benches/include/access_check.spice` checks each access of a
 sequencer bench: its wordline must pulse, and a read must return the word.
 A bench prints no data figure when an access is missing. The post step
-`scripts/runcheck.tcl` voids a run whose operating point needed gmin or
-source stepping or the transient fallback, or that lost an access.
+`scripts/runcheck.tcl` voids a run whose operating point came from the
+transient fallback, or from gmin or source stepping in a deck that still
+holds nodesets, or that lost an access.
 `doc/design_review.rst` keeps the review of the plan and `doc/failures/`
 the design failures met so far.
 

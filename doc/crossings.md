@@ -28,13 +28,13 @@ The script then reads each run's log, keeps the figures that rows judge, and mar
 
 ## Schematic and extracted figures
 
-The access and leakage benches simulate the extracted array, since `signoff/cahrel.toml` gives the array its layout key, with the other blocks as schematics. These runs used signoff's extraction in Magic's device order, and none of them needed gmin stepping. The benches now take the same netlist in the schematic's device order (`scripts/order_netlist.tcl`), because at fs_cold the macro's operating point failed in Magic's order. The retention bench keeps its schematic row with the extracted array's line loads, and the offset bench and the block decks are schematics. The netlist column of the table says which for every case, read from the run's netlist folder.
+The access and leakage benches simulate the extracted array, since `signoff/cahrel.toml` gives the array its layout key, with the other blocks as schematics, in signoff's extraction with its devices put in the schematic's order (`scripts/order_netlist.tcl`). The retention bench keeps its schematic row with the extracted array's line loads, and the offset bench and the block decks are schematics. The netlist column of the table says which for every case, read from the run's netlist folder. Every bench starts its cells from ties rather than nodesets (`scripts/cellstate.tcl`), so an operating point reached by gmin stepping keeps the pattern, and the state check after it still counts any cell off its pattern.
 
 ## Findings
 
 Every block deck works at every crossing. Each block delay stays within its budget of the architecture (se to q at most 0.537 ns against 0.8 ns, wle to wl at most 0.227 ns against 0.6 ns), and every level reaches its rail. On the extracted array the access time is 2.66 to 2.89 ns, the split at se at least 1.133 V (ff_hot_low), and the offset sigma at most 12.0 mV, so split over offset sigma is at least 99.6 against the goal of 3.
 
-**Retention could not run at ff_cold.** With standby settled at the drooped supply (start 1), the bench's operating point at ff, 0 C and 1.46 V fails its first Newton solve and needs gmin stepping, which drops the nodesets, so `scripts/runcheck.tcl` voids the run. An earlier run, before that check, read the cells at q equal to qb with vg at 1.128 V, which is the unstable point that the stepping lands on, not a loss of data: the row alone converges directly there with vg at 0.507 V and a split of 0.952 V. The failure note on retention at ff_cold gives the analysis, and the case stays on the pending list until the bench's operating point converges directly. From standby at 1.98 V (start 0) the row holds.
+**Retention at ff_cold.** With nodesets, the bench's operating point at ff, 0 C and 1.46 V (start 1) failed its first Newton solve, and gmin stepping dropped the nodesets and left every cell at q equal to qb, so the run was void. With the cells held by ties it converges in all four cases, with vg at 0.507 V in that operating point, as the row alone gave, and reads 0 errors with a least split of 1.230 V before the wake. The failure note on retention at ff_cold gives the analysis.
 
 **The leakage ratio reads 0.945 at ss_hot and 0.964 at fs_hot.** The row is set at ff_hot alone, where it is met, but the crossing shows that with slow n-channel devices at 100 C the footer saves little. The channel leakage that the footer gates is small beside the leakage that it does not gate, chiefly the junctions of the drains held at vdd and at the bitlines, and vg floats only to about 20 mV. The standby current there is below that of ff_hot_low, so the absolute standby leakage, which the ratio stands for, is lowest where the ratio is worst. No mend is proposed. At ff_hot_low the ratio is 0.240, which meets the binding row and misses the stretch row, and at ff_cold and sf_cold it is 0.003 and 0.012.
 
@@ -42,11 +42,10 @@ The wire loads move the access time by under 2% and leave retention without erro
 
 ## Table
 
-The table was made by `make crossings` (three cases at a time) on the sources of the commit that added it. The run took 641 s of wall time and 30 CPU minutes, and exited 1 because retention could not run at ff_cold.
+The table was made by `make crossings` (three cases at a time) on the sources of the commit that gives the cells their ties, while other runs shared the machine. Its 53 cases took 1839 s of run time added over the cases, and every case ran; the two misses are the leakage ratios at ss_hot and fs_hot, which no row sets there.
 
 | bench | crossing | conditions | figure | value | limit | status | netlist |
 |---|---|---|---|---|---|---|---|
-| bench | crossing | conditions | figure | value | limit | status | netlist |
 | block_sense_amp | ss_hot | ss, 1.62 V, 100 C | se_to_q_one_ns | 0.4504 | no row | no row | schematic |
 | block_sense_amp | ss_hot | ss, 1.62 V, 100 C | se_to_q_zero_ns | 0.537 | no row | no row | schematic |
 | block_sense_amp | ss_hot | ss, 1.62 V, 100 C | q_one_v | 1.62 | no row | no row | schematic |
@@ -94,8 +93,10 @@ The table was made by `make crossings` (three cases at a time) on the sources of
 | block_ctrl_driver | ff_cold | ff, 1.98 V, 0 C | slew_fall_ps | 55.36 | no row | no row | schematic |
 | access | ff_cold | ff, 1.98 V, 0 C | t_access_ns | 2.656 | at most 5.0; stretch at most 4.0 | met | extracted array |
 | access | ff_cold | ff, 1.98 V, 0 C | split_v | 1.371 | at least 0 | met | extracted array |
-| leakage | ff_cold | ff, 1.98 V, 0 C | ratio | 0.003095 | at most 0.33333; stretch at most 0.2 | met | extracted array |
-| retention | ff_cold | ff, 1.98 V, 0 C | | | | could not run | |
+| leakage | ff_cold | ff, 1.98 V, 0 C | ratio | 0.00308 | at most 0.33333; stretch at most 0.2 | met | extracted array |
+| retention | ff_cold | ff, 1.98 V, 0 C | errors | 0 | at most 0 | met | schematic |
+| retention | ff_cold | ff, 1.98 V, 0 C | split_min | 1.23 | no row | no row | schematic |
+| retention | ff_cold | ff, 1.98 V, 0 C | vg | 0.7498 | no row | no row | schematic |
 | offset | ff_cold | ff, 1.98 V, 0 C | offset_v sigma | 0.01168 | at most 0.54 | met | schematic |
 | block_sense_amp | ff_hot_low | ff, 1.62 V, 100 C | se_to_q_one_ns | 0.308 | no row | no row | schematic |
 | block_sense_amp | ff_hot_low | ff, 1.62 V, 100 C | se_to_q_zero_ns | 0.3738 | no row | no row | schematic |
@@ -170,10 +171,10 @@ The table was made by `make crossings` (three cases at a time) on the sources of
 | block_ctrl_driver | sf_cold | sf, 1.98 V, 0 C | slew_fall_ps | 61.84 | no row | no row | schematic |
 | access | sf_cold | sf, 1.98 V, 0 C | t_access_ns | 2.658 | at most 5.0; stretch at most 4.0 | met | extracted array |
 | access | sf_cold | sf, 1.98 V, 0 C | split_v | 1.377 | at least 0 | met | extracted array |
-| leakage | sf_cold | sf, 1.98 V, 0 C | ratio | 0.01231 | at most 0.33333; stretch at most 0.2 | met | extracted array |
+| leakage | sf_cold | sf, 1.98 V, 0 C | ratio | 0.01225 | at most 0.33333; stretch at most 0.2 | met | extracted array |
 | retention | sf_cold | sf, 1.98 V, 0 C | errors | 0 | at most 0 | met | schematic |
 | retention | sf_cold | sf, 1.98 V, 0 C | split_min | 1.338 | no row | no row | schematic |
-| retention | sf_cold | sf, 1.98 V, 0 C | vg | 0.6417 | no row | no row | schematic |
+| retention | sf_cold | sf, 1.98 V, 0 C | vg | 0.6419 | no row | no row | schematic |
 | offset | sf_cold | sf, 1.98 V, 0 C | offset_v sigma | 0.01197 | at most 0.54 | met | schematic |
 | access | ss_cold_wire_high | ss, 1.62 V, 0 C, wire 1.15 | t_access_ns | 2.814 | at most 5.0; stretch at most 4.0 | met | extracted array |
 | access | ss_cold_wire_high | ss, 1.62 V, 0 C, wire 1.15 | split_v | 1.158 | at least 0 | met | extracted array |
@@ -184,7 +185,7 @@ The table was made by `make crossings` (three cases at a time) on the sources of
 | access | ss_cold_wire_low | ss, 1.62 V, 0 C, wire 0.85 | split_v | 1.157 | at least 0 | met | extracted array |
 | retention | ss_cold_wire_low | ss, 1.62 V, 0 C, wire 0.85 | errors | 0 | at most 0 | met | schematic |
 | retention | ss_cold_wire_low | ss, 1.62 V, 0 C, wire 0.85 | split_min | 1.221 | no row | no row | schematic |
-| retention | ss_cold_wire_low | ss, 1.62 V, 0 C, wire 0.85 | vg | 0.399 | no row | no row | schematic |
+| retention | ss_cold_wire_low | ss, 1.62 V, 0 C, wire 0.85 | vg | 0.3991 | no row | no row | schematic |
 | access | ff_hot_wire_high | ff, 1.98 V, 100 C, wire 1.15 | t_access_ns | 2.67 | at most 5.0; stretch at most 4.0 | met | extracted array |
 | access | ff_hot_wire_high | ff, 1.98 V, 100 C, wire 1.15 | split_v | 1.375 | at least 0 | met | extracted array |
 | retention | ff_hot_wire_high | ff, 1.98 V, 100 C, wire 1.15 | errors | 0 | at most 0 | met | schematic |

@@ -58,29 +58,29 @@ At 3 sigma the row keeps every bit at both corners. The least split is the least
 
 | corner | errors | least split | greatest vg |
 |---|---|---|---|
-| fs_cold (fs, 1.62 V, 0 C) | 0 | 1.041 V | 0.579 V |
+| fs_cold (fs, 1.62 V, 0 C) | 0 | 1.042 V | 0.578 V |
 | sf_hot (sf, 1.98 V, 100 C) | 0 | 1.245 V | 0.735 V |
 
-The multiple of sigma was then raised until the row failed. Errors are the worst of the four cases. A void run is one whose operating point needed gmin stepping, which drops the nodesets, so `scripts/runcheck.tcl` refuses it and it says nothing about the row.
+The multiple of sigma was then raised until the row failed. Errors are the worst of the four cases. The cells start from ties (design review, X5), so an operating point reached by gmin stepping keeps the pattern and no run of the search is void.
 
 | scale (sigma) | fs_cold errors | fs_cold least split | fs_cold vg | sf_hot errors | sf_hot least split | sf_hot vg |
 |---|---|---|---|---|---|---|
-| 3 | 0 | 1.041 V | 0.579 V | 0 | 1.245 V | 0.735 V |
+| 3 | 0 | 1.042 V | 0.578 V | 0 | 1.245 V | 0.735 V |
 | 4 | 0 | 0.895 V | 0.725 V | 0 | 1.077 V | 0.903 V |
-| 5 | 0 | 0.733 V | 0.887 V | 0 | 0.899 V | 1.081 V |
-| 5.5 | 0 | 0.635 V | 0.985 V | 0 | 0.808 V | 1.172 V |
-| 5.75 | void | | | 0 | 0.766 V | 1.215 V |
-| 6 | void | | | 0 | 0.721 V | 1.259 V |
-| 6.5 | void | | | 15 | -1.264 V | 1.346 V |
-| 7 | void | | | 13 | -0.924 V | 1.429 V |
-| 8 | void | | | 16 | 0.480 V | 1.512 V |
+| 5 | 0 | 0.732 V | 0.888 V | 0 | 0.899 V | 1.081 V |
+| 5.5 | 0 | 0.635 V | 0.985 V | 0 | 0.808 V | 1.173 V |
+| 5.75 | 32 | -0.007 V | 1.362 V | 0 | 0.766 V | 1.215 V |
+| 6 | 32 | -0.008 V | 1.484 V | 0 | 0.721 V | 1.259 V |
+| 6.5 | 32 | -0.010 V | 1.499 V | 16 | -1.641 V | 1.346 V |
+| 7 | 32 | -0.012 V | 1.513 V | 0 | 0.550 V | 1.429 V |
+| 8 | 32 | -0.016 V | 1.541 V | 16 | 0.480 V | 1.512 V |
 
-These are the figures of `make worst-pattern` on the sources of this commit. At sf_hot the row first fails at 6.5 sigma, so the 3 sigma pattern lies 3 sigma inside the last passing scale. At fs_cold the row holds up to 5.5 sigma, 2.5 sigma beyond the pattern, and above that its operating point cannot be found without stepping, so the distance to failure there is at least 2.5 sigma and not known beyond.
+These are the figures of `make worst-pattern` on the sources of the commit that gives the cells their ties, run while other jobs shared the machine. At sf_hot the row first fails at 6.5 sigma, so the 3 sigma pattern lies 3 sigma inside the last passing scale; at 7 sigma it read no error again and at 8 sigma 16, so the failure there is not monotonic in the scale. At fs_cold the row holds to 5.5 sigma and loses every cell at 5.75 sigma, where standby vg climbs to 1.36 V, so the 3 sigma pattern lies 2.5 sigma inside the last passing scale. An earlier run with nodesets, on the sources of commit 259cbb5, gave the same figures to 1 mV up to 5.5 sigma and void runs beyond it at fs_cold, and 13 errors at 7 sigma at sf_hot.
 
-The first failure at sf_hot comes from the start that settles standby at 1.46 V. Its operating point still holds, and cells flip on the 1 ns return edge with its ground bounce, which lifts vg above its settled level. At 7 sigma and above the start from standby at 1.98 V fails as well, with cells that still hold a split in standby reading back inverted. The pattern's access devices are then 388 mV fast and its pull-downs 229 mV slow, which removes the pull-down's advantage over the access device, so the read itself can flip the cell, the destructive read that section 4.4 of the paper describes. The deck does not separate a flip at the wake from one during the read.
+The first failure at sf_hot comes from the start that settles standby at 1.46 V. Its operating point still holds, and cells flip on the 1 ns return edge with its ground bounce, which lifts vg above its settled level. In the earlier run with nodesets, at 7 sigma and above the start from standby at 1.98 V failed as well, with cells that still hold a split in standby reading back inverted. The pattern's access devices are then 388 mV fast and its pull-downs 229 mV slow, which removes the pull-down's advantage over the access device, so the read itself can flip the cell, the destructive read that section 4.4 of the paper describes. The deck does not separate a flip at the wake from one during the read.
 
 The 20-sample mismatch run of the retention bench draws this pattern at 3 sigma with a small chance (the design review puts it near 0.5%), so this deck is the record of the row's distance from failure.
 
 ## Run time
 
-The 3 sigma run takes about 27 s a corner (four transients of 1 ms each) and each point of the search about the same, so the whole target took 3 minutes of wall time and 8 CPU minutes on three cores. It exits with an error because the search at fs_cold holds void runs. The delvto check and the two seeded samples take a few seconds.
+The 3 sigma run takes about 27 s a corner (four transients of 1 ms each) and each point of the search about the same, so the whole target took 3 minutes of wall time and 8 CPU minutes on three cores in the earlier run with nodesets (not timed in the run above). It exits without an error. The delvto check and the two seeded samples take a few seconds.

@@ -10,3 +10,14 @@ output latches at mid-rail, so no access time was printed.
 Fix: the benches use ngspice's default sparse solver, with which the same
 operating points converge directly. The transient is made affordable by its
 maximum step instead (see the note on the print step).
+
+Later, with the cells held by ties in place of nodesets (see
+`scripts/cellstate.tcl`), KLU was tried again to cut the run time: it ran
+the end-word march on the extracted macro at tt in 250 s of CPU against
+about 540 s with the sparse solver, with the same figures. At fs_cold and
+ss_cold, though, the operating point of the whole macro, on the extracted
+array and on the schematic alike, failed under KLU through dynamic and true
+gmin stepping and source stepping, and only the transient fallback, which
+runcheck voids, converged; the same decks converge by gmin stepping with
+the sparse solver. The retention row alone converged under KLU at every
+corner tried but ran no faster. The benches keep the sparse solver.

@@ -22,6 +22,16 @@ and the bench's own droop and bounce for 1 us converged directly and held
 Fix: `scripts/runcheck.tcl` now voids a run whose log shows gmin or source
 stepping, as it already did for the transient fallback, so a lost nodeset
 can no longer read as lost data. The bench's operating point at this
-crossing still falls back, with KLU, noopiter, source stepping in place of
-gmin stepping, itl1 of 500 and reltol of 1e-4 alike, so the case stays open
-on the pending list until it converges directly.
+crossing still fell back, with KLU, noopiter, source stepping in place of
+gmin stepping, itl1 of 500 and reltol of 1e-4 alike.
+
+Second fix: the benches no longer start their cells from nodesets. Each
+cell node has a behavioural current source that, at time 0 alone, ties the
+node that the pattern puts high to vdd through 1 mS, and is open at every
+later time (`scripts/cellstate.tcl`). The tie is part of the circuit, so it
+holds the cells through gmin stepping too, and runcheck now voids stepping
+only in a deck that still holds nodesets. With the ties the retention bench
+at ff, 0 C converges in all four cases, with vg at 0.507 V in the operating
+point of the start at 1.46 V, as the row alone gave, and reads 0 errors
+with a least split of 1.230 V before the wake (`signoff sim
+crossings/crossings.toml retention --corner ff_cold --samples 0`).
