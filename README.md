@@ -30,7 +30,7 @@ footers is drawn in Magic (`layout/array.tcl`).
 Every figure below is from the whole runs `signoff run signoff/cahrel.toml`
 (verdict SIGNOFF OPEN, every open item on `signoff/pending`) and
 `signoff run signoff/array.toml` (SIGNOFF PASS) of `.ci/run` on a clean
-clone, with the bench named in the table, except the leakage ratio at tt.
+clone (commit a882bb7), with the bench named in the table, except the leakage ratio at tt.
 The last column says whether the array in that bench was the extracted
 layout or the schematic. Every other block is a schematic. The worst column is over the
 five corners of the configuration, and for the two offset rows over 20
@@ -196,26 +196,31 @@ the design failures met so far.
 
 ## Run time
 
-CPU time of one run, single-threaded ngspice on this 8-core machine while
-other runs shared it (`/usr/bin/time` around `signoff sim ... --corner`,
-which includes signoff's own start-up):
+Run time of each bench in the whole `.ci/run` of commit a882bb7 on a clean
+clone, from the time stamps of each run's deck and log, summed over its
+runs, while eight runs shared the 8-core machine (single-threaded ngspice,
+signoff's start-up left out):
 
-| bench | what one run holds | CPU |
-|---|---|---|
-| macro | two patterns, each with a standby check, 1 ms of standby and 48 accesses | 12.4 min at tt |
-| march_ends | 16 accesses on the extracted array | 10.1 min at fs_cold |
-| power | 8 accesses | 3.8 min at tt |
-| access | one read from standby on the extracted array | about 80 s |
-| retention | two patterns times two starts, each with 1 ms of standby | 20 s at tt |
-| leakage | standby and every footer on, transients of the extracted array | 21 s at ff_hot |
-| offset | one mismatch sample, 120 se cycles | 7 s |
+| bench | what one run holds | runs | mean a run | total |
+|---|---|---|---|---|
+| macro | two patterns, each with a standby check, 1 ms of standby and 48 accesses | 5 | 940 s | 78.3 min |
+| march_ends | a standby check and 16 accesses on the extracted array | 5 | 661 s | 55.1 min |
+| retention | two patterns times two starts, each with 1 ms of standby | 105 | 28.3 s | 49.5 min |
+| offset | one mismatch sample, 120 se cycles | 100 | 5.2 s | 8.6 min |
+| access | one read from standby on the extracted array | 5 | 99.6 s | 8.3 min |
+| power | a standby check and 8 accesses | 1 | 109 s | 1.8 min |
+| leakage | standby and every footer on, transients of the extracted array | 1 | 29.9 s | 0.5 min |
 
 A whole `.ci/run` holds one macro, march_ends and access run at each of the
 five corners, 100 offset and 100 retention samples, the leakage and power
-runs, `signoff/array.toml` with its DRC, LVS and extraction, and the two
-planted faults. On a clean clone with an empty HOME it took 30.9 minutes
-of wall time and 216 CPU minutes (user plus system) on 8 cores, with
-SIGNOFF PASS for the array and SIGNOFF OPEN for the macro. That is 16 CPU
-minutes over the budget of 200 (pending list), and a 2-core machine would
-need about 110 minutes of the 120 that CI allows. The block decks run only
-under `signoff sim`, since no row uses them.
+runs, `signoff/array.toml` with its DRC, LVS and extraction, and the three
+planted faults. On a clean clone with an empty HOME (commit a882bb7) it
+took 28.6 minutes of wall time and 206 CPU minutes (12200 s user and 143 s
+system) on 8 cores, with SIGNOFF PASS for the array and SIGNOFF OPEN for
+the macro. That is 6 CPU minutes over the budget of 200 (pending list),
+and a 2-core machine would need about 105 minutes of the 120 that CI
+allows. The run before the cells were held by ties took 216 CPU minutes:
+the ties took the nodesets' cost out of every operating point, and cut the
+retention runs by a tenth, but most operating points of the whole macro now
+come by gmin stepping. The block decks run only under `signoff sim`,
+since no row uses them.
