@@ -15,10 +15,11 @@
 # time. The high node of a holding cell sits within microvolts of vdd, so
 # the tie leaves the standby state as it is, while the low node and vg
 # settle where the cell's own leakage puts them. Unlike a .nodeset, the tie
-# is part of the circuit through every kind of stepping, and it costs
-# nothing per iteration: ngspice clears the whole matrix row of each
-# nodeset node against every circuit node in each iteration that holds the
-# nodesets, which on the whole macro took most of the operating point.
+# is part of the circuit through every kind of stepping, and it costs one
+# behavioural source an iteration, where ngspice clears the whole matrix row
+# of each nodeset node against every circuit node in each iteration that
+# holds the nodesets, which on the whole macro took most of the operating
+# point.
 
 proc usage {} {
     puts stderr "usage: tclsh scripts/cellstate.tcl ROWS PREFIX hierarchical|flat STATE_FILE ?MACRO WORD?"
