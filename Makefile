@@ -6,7 +6,8 @@ generated := build/include
 netlists := cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice \
 	cells/macro_schematic.spice cells/decoder.spice
 states := $(generated)/state_macro_schematic.spice $(generated)/state_macro.spice \
-	$(generated)/state_access.spice $(generated)/state_array.spice $(generated)/state_row.spice
+	$(generated)/state_access.spice $(generated)/state_array.spice $(generated)/state_row.spice \
+	$(generated)/state_row_cells.spice
 stimuli := $(foreach bench,macro march_ends power retention,$(generated)/stimulus_$(bench).spice)
 layout_gds := build/layout/array.gds
 extracted := build/extracted/array_ordered.spice
@@ -38,7 +39,7 @@ cells/decoder.spice: cells/gen/decoder.tcl
 
 # start states of the benches: the schematic macro, the macro on the
 # extracted array (latches set for word 0, or for word 10 in the access
-# bench), the array alone and one row
+# bench), the array alone and one row, with and without its column latches
 $(generated)/state_macro_schematic.spice: scripts/cellstate.tcl
 	tclsh $< 16 xmacro.xarray.xr hierarchical $@ xmacro 0
 $(generated)/state_macro.spice: scripts/cellstate.tcl
@@ -49,6 +50,8 @@ $(generated)/state_array.spice: scripts/cellstate.tcl
 	tclsh $< 16 xarray.xr flat $@
 $(generated)/state_row.spice: scripts/cellstate.tcl
 	tclsh $< 1 xr hierarchical $@ top 0
+$(generated)/state_row_cells.spice: scripts/cellstate.tcl
+	tclsh $< 1 xr hierarchical $@
 
 # host stimulus and clock of the sequencer benches; the clock starts at
 # start_BENCH ns, and each deck's first_edge is that start plus four clocks

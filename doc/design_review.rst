@@ -275,3 +275,37 @@ are named by their configuration and bench.
        access bench gave the same access time and split at tt and fs_cold
        as with nodesets (2.7443 and 2.85408 ns), and the retention bench
        at the ff, 0 C crossing converges and holds.
+   * - X6
+     - The model's agreement could hide the read current. At every corner
+       the sense amplifier's delay moves by under 40 ps between splits of
+       5 % and 60 % of vdd, and the early read (se 0.8 ns after wle) finds
+       the bitlines already split by more than that, so half the read
+       current moves the modelled early read by a few picoseconds.
+     - minor
+     - None in the model: the latch is that insensitive. The read current
+       is judged by the bitline_split row on the extracted array instead,
+       and a factor of 2 in the sense delay fails the agreement figure.
+     - ``tests/test_model.tcl``: twice the sense delay fails
+       access_error_pct; half the read current is kept as a listed miss
+       (0.5 % at tt).
+   * - X7
+     - Block runs of the model at fs_cold failed their operating points.
+       The decoder on the extracted array, and the extracted array alone in
+       standby, converged only by the transient fallback, which voids the
+       run.
+     - minor
+     - The read run ties every row's vg to 0 V at time 0 (no figure of it
+       depends on an idle row); the leakage and standby vg of the model come
+       from one schematic row with its extracted loads, whose operating
+       point converges at every corner.
+     - The model bench at every corner, through ``scripts/runcheck.tcl``
+       after each block run.
+   * - X8
+     - The Verilator bench has two states, so a word that the model reads
+       as unknown shows as 0 there.
+     - minor
+     - Every address is written before the random phase; a read of a word
+       written as 0000 that the model lost would pass, about one read in
+       65536. The reset test runs in Icarus with four states.
+     - The sequencer bench, and the fault ``sense_same_clock`` (14899
+       failures).

@@ -4,6 +4,7 @@
 set passed 0
 set failed 0
 set misses {}
+set listed {}
 
 proc check {name condition {detail ""}} {
     global passed failed misses
@@ -12,6 +13,18 @@ proc check {name condition {detail ""}} {
     } else {
         incr failed
         lappend misses "$name $detail"
+    }
+}
+
+# a case known to fail, kept and printed as a listed miss that does not
+# fail the run; once it passes it counts as passed and says so
+proc listed_miss {name condition reason} {
+    global passed listed
+    if {$condition} {
+        incr passed
+        puts "listed miss now passes: $name"
+    } else {
+        lappend listed "$name ($reason)"
     }
 }
 
@@ -43,8 +56,11 @@ foreach file [lsort [glob tests/test_*.tcl]] {
     source $file
 }
 
+foreach miss $listed {
+    puts "listed miss: $miss"
+}
 foreach miss $misses {
     puts "failed: $miss"
 }
-puts "$passed passed, $failed failed"
+puts "$passed passed, $failed failed, [llength $listed] listed misses"
 exit [expr {$failed > 0}]

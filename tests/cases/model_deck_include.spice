@@ -1,0 +1,1 @@
+.model logic d_cosim simulation="$ROOT/build/sequencer/sequencer_cosim.so"
