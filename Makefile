@@ -14,7 +14,7 @@ extracted := build/extracted/array_ordered.spice
 magic := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists unit-tests test footer-sweep macro clean crossings worst-pattern layout
+.PHONY: all netlists unit-tests test footer-sweep macro clean crossings worst-pattern layout plots
 
 all: $(cosim_lib) netlists $(layout_gds) $(extracted)
 
@@ -86,6 +86,11 @@ $(extracted): build/extracted/array.spice scripts/order_netlist.tcl
 
 footer-sweep:
 	tclsh scripts/footer_sweep.tcl
+
+# the datasheet's plots into doc/plots, outside CI; they need gnuplot, which
+# Debian packages as gnuplot-nox
+plots: all
+	tclsh scripts/plots.tcl
 
 clean:
 	rm -rf build

@@ -42,7 +42,7 @@ proc model::predict {parameter_file folder} {
 # the worse of the two reads' errors, in percent of the transistors' time
 proc model::access_error_pct {model_clocked model_early clocked early} {
     foreach value [list $model_clocked $model_early $clocked $early] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![number $value] || $value <= 0} {
             error "an access time of '$value' ns cannot be compared"
         }
     }

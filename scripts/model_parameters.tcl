@@ -15,6 +15,11 @@ namespace eval model {
     variable splits {0.05 0.2 0.6}
 }
 
+# a plain decimal number; string is double takes nan and inf as well
+proc model::number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 proc model::environment {name} {
     global env
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -99,7 +104,7 @@ proc model::figures {log names {which last}} {
             error "$log prints no $name"
         }
         set value [lindex $values [expr {$which eq "first" ? 1 : "end"}]]
-        if {![string is double -strict $value]} {
+        if {![number $value]} {
             error "$log prints $name as '$value'"
         }
         dict set result $name $value
@@ -179,13 +184,13 @@ proc model::retention {log} {
     }
     set least inf
     foreach {line value} $splits {
-        if {![string is double -strict $value]} {
+        if {![number $value]} {
             error "$log prints split_min as '$value'"
         }
         set least [expr {min($least, $value)}]
     }
     foreach {line value} $errors {
-        if {![string is double -strict $value]} {
+        if {![number $value]} {
             error "$log prints errors as '$value'"
         }
         if {$value > 0} {

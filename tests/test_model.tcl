@@ -51,7 +51,7 @@ foreach {name file} [list missing $scratch/no_such.parameters garbled tests/case
 check model_error_early_worse [expr {abs([model::access_error_pct 2.0 1.2 2.0 1.0] - 20.0) < 1e-9}]
 check model_error_clocked_worse [expr {abs([model::access_error_pct 1.5 1.0 2.0 1.0] - 25.0) < 1e-9}]
 check model_error_signless [expr {abs([model::access_error_pct 2.0 0.8 2.0 1.0] - 20.0) < 1e-9}]
-foreach {name values} {zero {2.0 1.0 0.0 1.0} text {2.0 1.0 2.0 x}} {
+foreach {name values} {zero {2.0 1.0 0.0 1.0} text {2.0 1.0 2.0 x} nan {2.0 nan 2.0 1.0}} {
     check model_error_${name}_fails [catch {model::access_error_pct {*}$values}]
 }
 
@@ -89,6 +89,7 @@ set figures [model::figures tests/cases/model_retention.log {split_min} first]
 check model_figures_first [expr {[dict get $figures split_min] == 1.35}] $figures
 check model_figures_absent_fails [catch {model::figures tests/cases/model_retention.log {t_wl_ns}}]
 check model_figures_no_log_fails [catch {model::figures $scratch/no_such.log {vg}}]
+check model_figures_nan_fails [catch {model::figures tests/cases/model_nan.log {t_wl_ns}}]
 check model_retention_least [expr {[model::retention tests/cases/model_retention.log] == 1.21}]
 check model_retention_errors [expr {[model::retention tests/cases/model_retention_errors.log] == 0.0}]
 foreach case {short garbled} {

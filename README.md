@@ -25,12 +25,15 @@ footers is drawn in Magic (`layout/array.tcl`).
   clk 400 MHz --> sequencer (SystemVerilog) --> en wle pre_n we se
 ```
 
+The datasheet (`doc/datasheet.md`) gives the macro's characteristics at
+every corner, its area, the model and the sequencer.
+
 ## Results
 
 Every figure below is from the whole runs `signoff run signoff/cahrel.toml`
-(verdict SIGNOFF OPEN, every open item on `signoff/pending`) and
+(verdict SIGNOFF PASS) and
 `signoff run signoff/array.toml` (SIGNOFF PASS) of `.ci/run` on a clean
-clone (commit a882bb7), with the bench named in the table, except the leakage ratio at tt.
+clone (commit 4955fc8), with the bench named in the table, except the leakage ratio at tt.
 The last column says whether the array in that bench was the extracted
 layout or the schematic. Every other block is a schematic. The worst column is over the
 five corners of the configuration, and for the two offset rows over 20
@@ -51,6 +54,12 @@ fixed-seed mismatch samples at each corner.
 | leakage_ratio at ff_hot (stretch 0.2) | at most 0.333 | 0.055 | 0.185, ff_hot | leakage | extracted |
 | array_leakage_ratio at ff_hot (`signoff/array.toml`) | at most 0.333 | | 0.185, ff_hot | leakage | extracted |
 | power, reads and writes alternating at 50 MHz | at most 0.5 mW | 0.204 mW | tt only | power | schematic |
+| model_agreement: model against two transistor reads, wordline to data | at most 15 % | 0.50 % | 2.88 %, ss_cold | model | extracted (reads and block runs), schematic row for leakage |
+| sequencer_bench: failed checks, 10,016 accesses | 0 | 0 | tt only | sequencer | model |
+| sequencer_reset: outputs unknown after reset (Icarus) | 0 | 0 | tt only | sequencer | none |
+| sequencer_route: routing violations, sky130hd | 0 | 0 | | flow | none |
+| sequencer_setup_slack, slow and fast, 5 % derate | at least 0 ns | 0.227 ns | | flow | none |
+| sequencer_hold_slack | at least 0 ns | 0.124 ns | | flow | none |
 
 The leakage row is set at ff_hot alone, and its tt figure is given for
 comparison (`signoff sim signoff/cahrel.toml leakage --corner tt`). The
@@ -74,8 +83,9 @@ estimates, the vg strap drop and the vg undershoot.
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff`, besides
-ngspice 45 with d_cosim, Verilator, Magic, netgen, KLayout and the sky130A
-kit under `$PDK_ROOT`. `signoff run signoff/cahrel.toml` judges every row
+ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout,
+the sky130A kit under `$PDK_ROOT` and OpenROAD-flow-scripts under
+`$FLOW_HOME`. `signoff run signoff/cahrel.toml` judges every row
 of the locked limits at every corner, and `signoff run signoff/array.toml`
 judges the drawn array. The last line of each is the verdict. Only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is on
@@ -96,6 +106,7 @@ These targets run outside CI, and their results are kept in `doc/`:
 | `make crossings` | each block's shortest bench at the crossings that the five corners leave out, and the wire loads 15 % either side | `doc/crossings.md` |
 | `make worst-pattern` | the gated-ground paper's worst threshold pattern at 3 sigma and beyond on one row | `doc/worst_pattern.md` |
 | `make layout` | draws `build/layout/array.gds` again | `doc/layout.md` |
+| `make plots` | the datasheet's plots from their own runs (needs Debian's gnuplot-nox) | `doc/plots/` |
 
 ## Macro ports
 
@@ -191,36 +202,49 @@ A bench prints no data figure when an access is missing. The post step
 `scripts/runcheck.tcl` voids a run whose operating point came from the
 transient fallback, or from gmin or source stepping in a deck that still
 holds nodesets, or that lost an access.
+The real-number model (`model/cahrel.sv`) takes its parameters from block
+runs at the corner, made by `scripts/model_parameters.tcl`: the decoder on
+the extracted array for the wordline time, the read current and bitline
+capacitance of the extracted array, the se driver with sixteen sense
+amplifiers and the latch at three splits, one schematic row's leakage with
+its footer off and on, and the retention bench. The model bench
+(`scripts/model_bench.tcl`) runs the model in Icarus through a clocked read
+and an early read (se 0.8 ns after wle) and compares each with the same read
+of the whole macro on the extracted array. The sequencer bench
+(`scripts/sequencer_bench.tcl`) makes its own block runs at tt, runs the
+self-checking bench around the sequencer and the model in Verilator
+(`benches/logic/sequencer_tb.sv`) and the reset test in Icarus
+(`benches/logic/reset_tb.sv`). `scripts/flow.tcl` takes the sequencer
+through the stock OpenROAD flow (`flow/sequencer/`) and reads its reports.
 `doc/design_review.rst` keeps the review of the plan and `doc/failures/`
 the design failures met so far.
 
 ## Run time
 
-Run time of each bench in the whole `.ci/run` of commit a882bb7 on a clean
-clone, from the time stamps of each run's deck and log, summed over its
-runs, while eight runs shared the 8-core machine (single-threaded ngspice,
-signoff's start-up left out):
+Run time of each bench in the whole `.ci/run` of commit 4955fc8 on a clean
+clone, from the time stamps of each run's deck or command and its log,
+summed over its runs (single-threaded ngspice, signoff's start-up left
+out). Eight runs shared the 8-core machine, and for part of the run other
+simulations of the project ran beside them, which lengthens every figure:
 
-| bench | what one run holds | runs | mean a run | total |
-|---|---|---|---|---|
-| macro | two patterns, each with a standby check, 1 ms of standby and 48 accesses | 5 | 940 s | 78.3 min |
-| march_ends | a standby check and 16 accesses on the extracted array | 5 | 661 s | 55.1 min |
-| retention | two patterns times two starts, each with 1 ms of standby | 105 | 28.3 s | 49.5 min |
-| offset | one mismatch sample, 120 se cycles | 100 | 5.2 s | 8.6 min |
-| access | one read from standby on the extracted array | 5 | 99.6 s | 8.3 min |
-| power | a standby check and 8 accesses | 1 | 109 s | 1.8 min |
-| leakage | standby and every footer on, transients of the extracted array | 1 | 29.9 s | 0.5 min |
+| bench | what one run holds | runs | total |
+|---|---|---|---|
+| macro | two patterns, each with a standby check, 1 ms of standby and 48 accesses | 5 | 132.5 min |
+| march_ends | a standby check and 16 accesses on the extracted array | 5 | 85.4 min |
+| retention | two patterns times two starts, each with 1 ms of standby | 105 | 64.2 min |
+| model | six block runs, the model and two reads of the extracted macro | 5 | 24.4 min |
+| access | one read from standby on the extracted array | 5 | 11.5 min |
+| offset | one mismatch sample, 120 se cycles | 100 | 9.2 min |
+| power | a standby check and 8 accesses | 1 | 2.5 min |
+| sequencer | block runs at tt, the Verilator bench and the reset test | 1 | 1.5 min |
+| flow | the stock OpenROAD flow | 1 | 1.3 min |
+| leakage | standby and every footer on, transients of the extracted array | 1 | 0.6 min |
 
-A whole `.ci/run` holds one macro, march_ends and access run at each of the
-five corners, 100 offset and 100 retention samples, the leakage and power
-runs, `signoff/array.toml` with its DRC, LVS and extraction, and the three
-planted faults. On a clean clone with an empty HOME (commit a882bb7) it
-took 28.6 minutes of wall time and 206 CPU minutes (12200 s user and 143 s
-system) on 8 cores, with SIGNOFF PASS for the array and SIGNOFF OPEN for
-the macro. That is 6 CPU minutes over the budget of 200 (pending list),
-and a 2-core machine would need about 105 minutes of the 120 that CI
-allows. The run before the cells were held by ties took 216 CPU minutes:
-the ties took the nodesets' cost out of every operating point, and cut the
-retention runs by a tenth, but most operating points of the whole macro now
-come by gmin stepping. The block decks run only under `signoff sim`,
-since no row uses them.
+The whole `.ci/run` (commit 4955fc8, clean clone, empty HOME) took 46.8
+minutes of wall time and 320 CPU minutes (18943 s user and 236 s system)
+on 8 cores, with SIGNOFF PASS for the array and for the macro. That is far
+over the budget of 200 CPU minutes (pending list): a 2-core machine would
+need about 160 minutes, more than the 120 that CI allows. The run of commit
+a882bb7, before the model, sequencer and flow benches joined and with the
+machine to itself, took 206 CPU minutes and 28.6 minutes of wall time. The
+block decks run only under `signoff sim`, since no row uses them.

@@ -1,0 +1,257 @@
+# Cahrel datasheet
+
+Cahrel is a 256-bit static RAM macro on SKY130, 16 words of 16 bits, for
+register files and small buffers beside a processor or accelerator. Each
+idle row keeps its data with its ground cut. One nfet_01v8 footer per row
+joins the row's virtual ground (vg) to VSS, and only the addressed row's
+footer is on during an access. An idle row's vg floats up to where the
+footer's off current equals the leakage of its sixteen cells, which cuts the
+array's standby leakage to under a fifth of its leakage with every footer on
+at the fast corner and 100 C. The macro uses nfet_01v8 and pfet_01v8 only,
+runs from 1.62 to 1.98 V and 0 to 100 C, and is controlled by a
+SystemVerilog sequencer clocked at 400 MHz, one access every eight clocks
+(50 MHz).
+
+```
+            a0..a3  en  wle            pre_n      we   d0..d15    se
+               |     |   |               |         |      |        |
+           +---v-----v---v---+   +-------v---------v------v--------v-------+
+           | decoder         |   | ctrl_driver x3 (pre_n, we, se)          |
+           |  predecode      |   | precharge, write_driver, sense_amp      |--> q0..q15
+           |  row nand       |   |   one of each on every column, x16      |
+           |  fg driver  fg0..15 +-----------------------------------------+
+           |  wl driver  wl0..15 | array: 16 rows on bl0..15, blb0..15     |
+           +-----------------+-->| row: 16 cells on vg, footer vg to vss  |
+                                 +-----------------------------------------+
+  clk 400 MHz --> sequencer --> en wle pre_n we se
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| a0..a3 | input | word address, stable from en rising until en falls |
+| d0..d15 | input | write data, stable from we rising until en falls |
+| q0..q15 | output | read data, valid 1 ns after se rises and held until the next read |
+| en | input | access enable, high in an access; low in standby, which turns every footer off |
+| wle | input | wordline enable |
+| pre_n | input | precharge and equalise while low, which holds the bitlines at vdd in standby |
+| we | input | write enable |
+| se | input | sense enable |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The sequencer (`rtl/sequencer.sv`) has the pins clk, rst_n (asynchronous,
+active low, resets to standby), req and wr, and drives en, wle, pre_n, we
+and se from flip-flops.
+
+## Access sequence
+
+The sequencer takes req and wr on a rising clock edge (clock 0). A request
+in clock 7 starts the next access back to back, and a request in clocks 0
+to 6 is ignored.
+
+| clock | read | write |
+|---|---|---|
+| 0 | en and pre_n rise, the addressed footer turns on | same |
+| 1 | wle rises | wle and we rise |
+| 2 | se rises | |
+| 3 | wle falls | wle and we fall |
+| 4 | se, en and pre_n fall, q is held by the latch | en and pre_n fall |
+| 5 to 7 | standby, bitlines held high | same |
+
+## Electrical characteristics
+
+Every figure in this section is from the whole run `signoff run
+signoff/cahrel.toml` of `.ci/run` on a clean clone of commit 4955fc8. The
+corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff,
+1.98 V, 100 C), fs_cold (slow n, fast p, 1.62 V, 0 C) and sf_hot (fast n,
+slow p, 1.98 V, 100 C).
+
+| corner | access time, wl to q | split at se | offset sigma | split over sigma | least cell split through the disturbance | standby vg before the wake | model agreement |
+|---|---|---|---|---|---|---|---|
+| tt | 2.744 ns | 1.272 V | 10.88 mV | 116.9 | 1.402 V | 0.398 V | 0.50 % |
+| ss_cold | 2.843 ns | 1.158 V | 9.72 mV | 119.1 | 1.221 V | 0.399 V | 2.88 % |
+| ff_hot | 2.678 ns | 1.376 V | 12.68 mV | 108.5 | 1.674 V | 0.306 V | 0.50 % |
+| fs_cold | 2.854 ns | 1.154 V | 9.43 mV | 122.5 | 1.143 V | 0.477 V | 2.00 % |
+| sf_hot | 2.696 ns | 1.384 V | 12.75 mV | 108.6 | 1.685 V | 0.295 V | 0.85 % |
+
+The access time runs from the read row's wordline to the slowest q, for a
+row that starts in standby (access bench, extracted array). The split is
+the least signed bitline split at se in the same read, and the offset sigma
+is that of 20 fixed-seed mismatch samples of the sense amplifier with its
+bitline loads (offset bench, schematic). The least cell split and the vg
+come from one schematic row with the extracted bitline loads, through a
+supply droop to 1.46 V and 100 mV ground bounce and 1 ms of standby
+(retention bench), over both patterns and both starts. Every function, march
+and retention run read 0 errors at every corner, in all 100 mismatch samples
+of the retention bench too.
+
+Leakage with the bitlines high and every wordline low, one schematic row
+with its extracted loads times sixteen (model bench's block run):
+
+| corner | standby, every footer off | every footer on | ratio | standby vg |
+|---|---|---|---|---|
+| tt | 7.12 pA | 146.8 pA | 0.0485 | 0.398 V |
+| ss_cold | 0.7101 pA | 38.58 pA | 0.0184 | 0.399 V |
+| ff_hot | 3351 pA | 1.813e+04 pA | 0.1848 | 0.305 V |
+| fs_cold | 0.2424 pA | 28.67 pA | 0.0085 | 0.476 V |
+| sf_hot | 4273 pA | 2.535e+04 pA | 0.1686 | 0.294 V |
+
+On the extracted array at ff_hot the leakage bench gives a ratio of 0.1853
+(limit 0.333, stretch 0.2). Supply power with reads and writes alternating
+at 50 MHz at tt is 0.204 mW (power bench, schematic array, limit 0.5 mW).
+
+## Real-number model
+
+`model/cahrel.sv` is a real-number SystemVerilog model of the macro with its
+pins. It reads its parameters at time 0 from the file named by
+`+parameters=FILE` and stops when the file is missing, garbled or short. The
+parameters come from block runs at the corner (`scripts/model_parameters.tcl`):
+
+| parameter | block run |
+|---|---|
+| t_wl, wle to wl | decoder driving the extracted array |
+| i_read, the weakest cell's read current | the extracted array with row 10 reading, bitlines held at vdd |
+| c_bl | charge on bl0 of the extracted array with one column's precharge, sense amplifier and write driver |
+| t_se, se pin to the columns | ctrl_driver with 16 sense amplifiers |
+| t_sense at 5, 20 and 60 % of vdd | sense amplifier at three splits on c_bl |
+| leakage per row with the footer off and on, standby vg | one schematic row with its extracted loads |
+| least cell split after the disturbance | the retention bench |
+
+The wordline to data time is
+
+    t_access = (t_se_pin - t_wle_pin - t_wl) + t_se + t_sense(split)
+    split    = min(vdd, i_read (t_se_pin - t_wle_pin - t_wl + t_se) / c_bl)
+
+with t_sense interpolated in the logarithm of the split. The model bench
+compares two reads of the whole macro on the extracted array with the
+model's: the clocked read (se one clock after wle) and an early read (se
+0.8 ns after wle, about 0.6 ns after the wordline). access_error_pct is the
+worse of the two errors. A read returns the word written as we fell, or
+unknown when the least cell split after the disturbance is not positive.
+
+Model against transistors, wordline to data time (model bench, same run):
+
+| corner | model, clocked | transistors, clocked | model, early | transistors, early | access_error_pct |
+|---|---|---|---|---|---|
+| tt | 2.746 ns | 2.744 ns | 1.046 ns | 1.041 ns | 0.50 % |
+| ss_cold | 2.823 ns | 2.843 ns | 1.123 ns | 1.092 ns | 2.88 % |
+| ff_hot | 2.691 ns | 2.678 ns | 0.991 ns | 0.988 ns | 0.50 % |
+| fs_cold | 2.797 ns | 2.854 ns | 1.097 ns | 1.107 ns | 2.00 % |
+| sf_hot | 2.705 ns | 2.696 ns | 1.005 ns | 0.996 ns | 0.85 % |
+
+The latch's delay changes by under 40 ps between splits of 5 % and 60 % of
+vdd, so a factor of 2 in the read current moves the modelled access time by
+under 1 % (a listed miss of the model's tests), while a factor of 2 in the
+sense delay fails the agreement row. The read current is judged by the
+bitline_split row instead.
+
+## Sequencer
+
+Figures of the same run, sequencer and flow benches:
+
+| figure | limit | value |
+|---|---|---|
+| failed checks of the Verilator bench | 0 | 0 |
+| outputs unknown after reset (Icarus) | 0 | 0 |
+| routing violations | 0 | 0 |
+| worst setup slack, slow and fast | at least 0 ns | 0.227 ns |
+| worst hold slack, slow and fast | at least 0 ns | 0.124 ns |
+
+The Verilator bench runs 10,016 accesses from seed 1 around the sequencer
+and the model (parameters from its own block runs at tt), with back-to-back
+accesses, requests while busy and a reset in the middle of an access every
+200 accesses, and checks every output on every clock and every word read.
+The reset test in Icarus drives every input unknown during reset.
+The flow is the stock OpenROAD flow on sky130hd with a 2.5 ns clock, a 5 %
+derate, and the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners, on a 45 by 45 um die.
+
+## Area
+
+| block | area | source |
+|---|---|---|
+| array with its 16 footers and taps | 6140 um2 (66.85 by 91.85 um) | drawn (`layout/array.tcl`) |
+| decoder | 1060 um2 | estimated |
+| 16 columns of precharge, sense amplifier and write driver | 2020 um2 | estimated |
+| three control drivers | 330 um2 | estimated |
+| macro without the sequencer | about 9550 um2, 37 um2 a bit | drawn array, other blocks estimated |
+| sequencer | 2025 um2 die | the flow's die area |
+
+The array takes 24.0 um2 a bit, with a cell of 2.2 by 5.7 um under ordinary
+logic rules. The blocks that are not drawn are estimated from their device
+sizes: each device's gate and diffusion with its contacts, (W + 0.6 um) by
+(L + 0.9 um), doubled for wiring.
+
+![left row end and four columns of rows 0 and 1](layout.png)
+
+## Footer sizing
+
+The footer width is the narrowest of `make footer-sweep` whose read vg rise
+stays under 100 mV at ff_hot and sf_hot. At 24 um the row's standby vg is
+0.31 V at ff_hot and 0.48 V at fs_cold, and its leakage ratio 0.184 at
+ff_hot (schematic row, `doc/footer_sizing.md`).
+
+![leakage ratio and read vg rise against footer width, ff_hot](plots/footer_sweep.png)
+
+The curve is from `make plots`, which runs `scripts/footer_sweep.tcl` again
+(schematic row, ff_hot). The ratio is not monotonic in width because the
+kit's nfet_01v8 model is binned by width. At 24 um the read vg rise is
+94.6 mV.
+
+## Waveforms and temperature
+
+![read of word 10 from standby at tt](plots/access.png)
+
+A read of word 10 from standby at tt on the extracted array (access bench,
+`make plots`): wl10 crosses half of vdd at 4.926 ns, se reaches the columns
+2.38 ns later, and q0 follows 2.744 ns after the wordline, with a least
+split of 1.272 V at se.
+
+![array leakage against temperature at tt](plots/leakage_temperature.png)
+
+| temperature | standby, every footer off | every footer on | ratio |
+|---|---|---|---|
+| 0 C | 2.80 pA | 110.5 pA | 0.025 |
+| 25 C | 7.18 pA | 142.1 pA | 0.051 |
+| 50 C | 51.4 pA | 313 pA | 0.164 |
+| 75 C | 423 pA | 1090 pA | 0.388 |
+| 100 C | 2966 pA | 4424 pA | 0.670 |
+
+The array's leakage at tt against temperature (leakage bench on the
+extracted array, `make plots`) shows that the ratio, which the specification
+sets at the fast corner and 100 C, is much worse at tt above about 60 C.
+The crossings at ss and fs, 100 C show the same (0.945 and
+0.964), and their note traces it to the leakage that the footer does not
+gate, chiefly the junctions of the drains held at vdd and at the bitlines,
+while vg floats only a little. The tt figures were not analysed further.
+The absolute standby current at tt, 100 C (3.0 nA) is still below that of
+ff_hot (3.35 nA from the model bench's row).
+
+## Corners beyond the sign-off set
+
+The worst threshold pattern of the gated-ground paper (DRG-Cache, section
+4.4) at 3 sigma, on one schematic row through the disturbance and 1 ms of
+standby, keeps every bit at fs_cold and sf_hot. The row first loses data at
+5.75 sigma at fs_cold and at 6.5 sigma at sf_hot (`make worst-pattern`,
+`doc/worst_pattern.md`).
+
+The crossings of process, supply and temperature that the five corners leave
+out, and the wire loads at 15 % either side, were run once with each block's
+shortest bench (`make crossings`, `doc/crossings.md`). Every block works at
+every crossing, the access time on the extracted array stays between 2.66
+and 2.89 ns, and retention holds. The leakage ratio, which the specification
+sets at ff_hot alone, is 0.945 at ss, 100 C and 0.964 at fs, 100 C, where
+the footer gates little of a much smaller standby current.
+
+## Not characterised
+
+- Noise: ngspice's devices are silent in transient, and no .noise estimate
+  of the sense amplifier was made.
+- The decoder, columns, control drivers and sequencer are not drawn, so
+  their areas are estimates and their wires are estimated loads.
+- The vg strap's resistance (capacitance-only extraction); the layout note
+  gives a hand estimate of its drop.
+- Retention over more than 1 ms of standby, and under disturbances other
+  than the specified droop and ground bounce.
+- Mismatch beyond 20 fixed seeds a corner, apart from the worst-pattern run.
