@@ -5,18 +5,12 @@
 # bench around the model, whose parameter file comes from the block runs at
 # the corner that signoff names, and the reset test in Icarus.
 
+source [file join [file dirname [info script]] model_parameters.tcl]
+
 namespace eval sequencer {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable seed 1
     variable seconds 600
-}
-
-proc sequencer::environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
 }
 
 proc sequencer::first_line {text} {
@@ -122,10 +116,9 @@ proc sequencer::reset_test {folder} {
 }
 
 proc sequencer::bench {} {
-    variable root
-    set folder [environment SIGNOFF_DIR]
+    set folder [model::environment SIGNOFF_DIR]
     set parameter_file [file join $folder cahrel.parameters]
-    if {[catch {exec tclsh [file join $root scripts model_parameters.tcl] $parameter_file 2>@1} message]} {
+    if {[catch {model::write $parameter_file [model::parameters]} message]} {
         error "model_parameters failed: [first_line $message]"
     }
 
