@@ -180,13 +180,20 @@ are named by their configuration and bench.
    * - L1
      - The model's agreement figure was mostly the clock.
      - serious
-     - The model bench compares a clocked and an early read.
-     - Not built yet, on the pending list.
+     - The model bench compares a clocked and an early read (se 0.8 ns
+       after wle) of the whole macro on the extracted array with the
+       model's, and prints the worse error.
+     - model_agreement at every corner (worst 2.88 % at ss_cold in the
+       whole run of commit 4955fc8) and ``tests/test_model.tcl`` (twice the
+       sense delay fails; half the read current is a listed miss, X6).
    * - L2
      - The sequencer bench had no model parameters.
      - serious
-     - The sequencer bench makes its own block runs.
-     - Not built yet, on the pending list.
+     - The sequencer bench makes its own block runs at tt through
+       ``scripts/model_parameters.tcl``, and the model stops when its
+       parameter file is missing.
+     - sequencer_bench at tt (0 failures in the whole run of commit
+       4955fc8) and ``tests/test_model.tcl`` (missing file).
    * - L3
      - A mirror-symmetric cross-coupled cell cannot be drawn.
      - serious
@@ -206,8 +213,10 @@ are named by their configuration and bench.
      - serious
      - The retention bench keeps its schematic row (``row_schematic``) with
        its vg loads and takes its bitline and line loads from the extracted
-       array.
-     - ``retention``.
+       array. The model's read runs use the extracted array with row 10
+       active, and its bitline capacitance is the charge that bl0 of the
+       extracted array gives up over a 0.2 V step.
+     - ``retention`` and ``model``.
    * - X1
      - The footer drawn as narrow fingers with shared drains falls into a
        leakier model bin than the schematic's 24 um device, which LVS cannot
