@@ -4,7 +4,7 @@ rtl := rtl/sequencer.sv rtl/sequencer_cosim.sv
 generated := build/include
 
 netlists := cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice \
-	cells/macro_schematic.spice cells/decoder.spice
+	cells/macro_supplies.spice cells/macro_schematic.spice cells/decoder.spice
 states := $(generated)/state_macro_schematic.spice $(generated)/state_macro.spice \
 	$(generated)/state_access.spice $(generated)/state_array.spice $(generated)/state_row.spice \
 	$(generated)/state_row_cells.spice
@@ -31,7 +31,8 @@ $(cosim_lib): $(rtl)
 	test -f $@
 
 # typed netlists
-cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice cells/macro_schematic.spice &: \
+cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice cells/macro_supplies.spice \
+		cells/macro_schematic.spice &: \
 		cells/gen/netlists.tcl cells/bitcell.spice
 	tclsh $<
 cells/decoder.spice: cells/gen/decoder.tcl

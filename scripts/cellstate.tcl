@@ -31,12 +31,14 @@ proc node {prefix naming row column name} {
     return "$prefix$row${separator}xc$column$separator$name"
 }
 
-# the tie of one node: high is an expression of inv that is 1 where the
+# the tie of one node, named after the node so that two arrays in one deck
+# never share a name: high is an expression of inv that is 1 where the
 # pattern puts the node high and 0 where it puts it low; its braces stand in
 # parentheses, since numparam puts the expression's text into a behavioural
 # source unevaluated, and 1-abs(...) * (...) would bind the wrong way
-proc tie {name node high} {
-    return "b$name $node 0 I = (\{$high\}) * ((time > 0) ? 0 : 1e-3 * (v($node) - v(vdd)))"
+proc tie {node high} {
+    set name "bhold_[string map {. _} $node]"
+    return "$name $node 0 I = (\{$high\}) * ((time > 0) ? 0 : 1e-3 * (v($node) - v(vdd)))"
 }
 
 proc cell_lines {rows prefix naming} {
@@ -44,8 +46,8 @@ proc cell_lines {rows prefix naming} {
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < 16} {incr column} {
             set bit [expr {($row + $column) % 2}]
-            lappend lines [tie hold_r${row}_c${column}_q [node $prefix $naming $row $column q] "abs($bit-inv)"]
-            lappend lines [tie hold_r${row}_c${column}_qb [node $prefix $naming $row $column qb] "1-abs($bit-inv)"]
+            lappend lines [tie [node $prefix $naming $row $column q] "abs($bit-inv)"]
+            lappend lines [tie [node $prefix $naming $row $column qb] "1-abs($bit-inv)"]
         }
     }
     return $lines
@@ -56,8 +58,8 @@ proc latch_lines {macro word} {
     for {set column 0} {$column < 16} {incr column} {
         set bit [expr {($word + $column) % 2}]
         set latch [expr {$macro eq "top" ? "xsense$column" : "$macro.xsense$column"}]
-        lappend lines [tie hold_sa${column}_state $latch.state "1-abs($bit-inv)"]
-        lappend lines [tie hold_sa${column}_state_b $latch.state_b "abs($bit-inv)"]
+        lappend lines [tie $latch.state "1-abs($bit-inv)"]
+        lappend lines [tie $latch.state_b "abs($bit-inv)"]
     }
     return $lines
 }

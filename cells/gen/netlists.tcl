@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# types cells/row.spice, cells/array.spice, cells/macro.spice and their
-# schematic copies cells/array_schematic.spice and cells/macro_schematic.spice;
-# run from the project root
+# types cells/row.spice, cells/array.spice, cells/macro.spice, its copy
+# cells/macro_supplies.spice with the periphery on supplies of its own, and
+# the schematic copies cells/array_schematic.spice and
+# cells/macro_schematic.spice; run from the project root
 
 set columns 16
 set rows 16
@@ -66,26 +67,36 @@ proc array_lines {suffix} {
     return $lines
 }
 
-# the macro; the schematic copy carries the wires that the drawn array holds
-proc macro_lines {suffix} {
+# the macro; the schematic copy carries the wires that the drawn array holds,
+# and the supplies copy puts each periphery block on a supply pair of its own
+# so that a standby deck can measure it, the array staying on vdd and vss
+proc macro_lines {suffix {supplies 0}} {
     global rows columns bitlines
-    set lines [list ".subckt macro$suffix [bus a 4] [bus d $columns] [bus q $columns] en wle pre_n we se vdd vss" ""]
-    lappend lines "xarray $bitlines [bus wl $rows] [bus fg $rows] vdd vss array$suffix" \
-        "xdecoder [bus a 4] en wle [bus wl $rows] [bus fg $rows] vdd vss decoder" ""
+    foreach block {decoder control precharge sense write} {
+        set vdd($block) [expr {$supplies ? "vdd_$block" : "vdd"}]
+        set vss($block) [expr {$supplies ? "vss_$block" : "vss"}]
+    }
+    set ports "[bus a 4] [bus d $columns] [bus q $columns] en wle pre_n we se vdd vss"
+    if {$supplies} {
+        append ports " vdd_decoder vss_decoder vdd_control vss_control vdd_precharge vdd_sense vss_sense vdd_write vss_write"
+    }
+    set lines [list ".subckt macro$suffix $ports" ""]
+    lappend lines "xarray $bitlines [bus wl $rows] [bus fg $rows] vdd vss array[expr {$supplies ? "" : $suffix}]" \
+        "xdecoder [bus a 4] en wle [bus wl $rows] [bus fg $rows] $vdd(decoder) $vss(decoder) decoder" ""
 
     lappend lines "* column control lines" \
-        "xpre_n_driver pre_n pre_n_column vdd vss ctrl_driver" \
-        "xse_driver se se_column vdd vss ctrl_driver" \
-        "xwe_driver we we_column vdd vss ctrl_driver" ""
+        "xpre_n_driver pre_n pre_n_column $vdd(control) $vss(control) ctrl_driver" \
+        "xse_driver se se_column $vdd(control) $vss(control) ctrl_driver" \
+        "xwe_driver we we_column $vdd(control) $vss(control) ctrl_driver" ""
 
     lappend lines "* columns"
     for {set column 0} {$column < $columns} {incr column} {
-        lappend lines "xprecharge$column pre_n_column bl$column blb$column vdd precharge" \
-            "xsense$column se_column bl$column blb$column q$column vdd vss sense_amp" \
-            "xwrite$column we_column d$column bl$column blb$column vdd vss write_driver"
+        lappend lines "xprecharge$column pre_n_column bl$column blb$column $vdd(precharge) precharge" \
+            "xsense$column se_column bl$column blb$column q$column $vdd(sense) $vss(sense) sense_amp" \
+            "xwrite$column we_column d$column bl$column blb$column $vdd(write) $vss(write) write_driver"
     }
 
-    if {$suffix ne ""} {
+    if {$suffix eq "_schematic"} {
         lappend lines "" "* bitlines: 92 um of metal2, 21.2 fF in the extracted array"
         for {set column 0} {$column < $columns} {incr column} {
             lappend lines [wire bl$column bl$column 21.2] [wire blb$column blb$column 21.2]
@@ -121,5 +132,7 @@ write_netlist cells/array_schematic.spice [list \
 
 write_netlist cells/macro.spice [list "* cahrel top level on the drawn array: instances and estimated wire loads" \
     $made {*}[macro_lines ""]]
+write_netlist cells/macro_supplies.spice [list "* cahrel top level on the drawn array, each periphery block on supplies of its own" \
+    $made {*}[macro_lines _supplies 1]]
 write_netlist cells/macro_schematic.spice [list "* cahrel top level on the schematic array: instances and estimated wire loads" \
     $made {*}[macro_lines _schematic]]
