@@ -4,10 +4,10 @@ rtl := rtl/sequencer.sv rtl/sequencer_cosim.sv
 generated := build/include
 
 netlists := cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice \
-	cells/macro_supplies.spice cells/macro_schematic.spice cells/decoder.spice
+	cells/macro_supplies.spice cells/macro_periphery.spice cells/macro_schematic.spice cells/decoder.spice
 states := $(generated)/state_macro_schematic.spice $(generated)/state_macro.spice \
 	$(generated)/state_access.spice $(generated)/state_array.spice $(generated)/state_row.spice \
-	$(generated)/state_row_cells.spice
+	$(generated)/state_row_cells.spice $(generated)/state_periphery.spice
 stimuli := $(foreach bench,macro march_ends power retention,$(generated)/stimulus_$(bench).spice)
 layout_gds := build/layout/array.gds
 extracted := build/extracted/array_ordered.spice
@@ -32,7 +32,7 @@ $(cosim_lib): $(rtl)
 
 # typed netlists
 cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice cells/macro_supplies.spice \
-		cells/macro_schematic.spice &: \
+		cells/macro_periphery.spice cells/macro_schematic.spice &: \
 		cells/gen/netlists.tcl cells/bitcell.spice
 	tclsh $<
 cells/decoder.spice: cells/gen/decoder.tcl
@@ -40,7 +40,8 @@ cells/decoder.spice: cells/gen/decoder.tcl
 
 # start states of the benches: the schematic macro, the macro on the
 # extracted array (latches set for word 0, or for word 10 in the access
-# bench), the array alone and one row, with and without its column latches
+# bench), the array alone and one row, with and without its column latches,
+# and the column latches of the periphery alone
 $(generated)/state_macro_schematic.spice: scripts/cellstate.tcl
 	tclsh $< 16 xmacro.xarray.xr hierarchical $@ xmacro 0
 $(generated)/state_macro.spice: scripts/cellstate.tcl
@@ -53,6 +54,8 @@ $(generated)/state_row.spice: scripts/cellstate.tcl
 	tclsh $< 1 xr hierarchical $@ top 0
 $(generated)/state_row_cells.spice: scripts/cellstate.tcl
 	tclsh $< 1 xr hierarchical $@
+$(generated)/state_periphery.spice: scripts/cellstate.tcl
+	tclsh $< 0 xr hierarchical $@ xperiphery 10
 
 # host stimulus and clock of the sequencer benches; the clock starts at
 # start_BENCH ns, and each deck's first_edge is that start plus four clocks

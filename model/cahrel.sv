@@ -28,9 +28,10 @@ module cahrel (
   real leakage_on_pa;
   real leakage_off_pa;
   real vg_standby_v;
+  real periphery_pa;
   real retention_split_v;
 
-  localparam int NAMES = 15;
+  localparam int NAMES = 16;
 
   // names of the parameter file's lines, in the order of values[]
   function automatic string parameter_name(int index);
@@ -49,6 +50,7 @@ module cahrel (
       11: return "leakage_on_pa";
       12: return "leakage_off_pa";
       13: return "vg_standby_v";
+      14: return "periphery_pa";
       default: return "retention_split_v";
     endcase
   endfunction
@@ -65,7 +67,9 @@ module cahrel (
   real         split_at_sense_v;
   real         access_ns;
   real         leakage_pa;
+  real         array_leakage_pa;
   real         leakage_ratio;
+  real         macro_ratio;
   real         vg_v[ROWS];
 
   // parameter file
@@ -113,18 +117,21 @@ module cahrel (
     leakage_on_pa     = values[11];
     leakage_off_pa    = values[12];
     vg_standby_v      = values[13];
-    retention_split_v = values[14];
+    periphery_pa      = values[14];
+    retention_split_v = values[15];
     if (!(split_v[0] > 0 && split_v[0] < split_v[1] && split_v[1] < split_v[2]))
       $fatal(1, "cahrel: the splits in %s must rise from above zero", path);
     if (i_read_ua <= 0 || c_bl_ff <= 0) $fatal(1, "cahrel: i_read and c_bl in %s must be positive", path);
 
     retained = retention_split_v > 0;
     leakage_ratio = leakage_off_pa / leakage_on_pa;
+    macro_ratio = (ROWS * leakage_off_pa + periphery_pa) / (ROWS * leakage_on_pa + periphery_pa);
     for (int row = 0; row < ROWS; row++) begin
       memory[row] = 'x;
       vg_v[row] = vg_standby_v;
     end
-    leakage_pa = ROWS * leakage_off_pa;
+    array_leakage_pa = ROWS * leakage_off_pa;
+    leakage_pa = array_leakage_pa + periphery_pa;
     wordline = 1'b0;
     wordline_seen = 1'b0;
     q = 'x;
@@ -182,17 +189,20 @@ module cahrel (
     return t_sense_ns[segment] + position * (t_sense_ns[segment+1] - t_sense_ns[segment]);
   endfunction
 
-  // footer and standby vg
+  // footer and standby vg; the macro's leakage is the array's and the
+  // periphery's, which stays at its standby value
   always @(posedge en) begin
     row_on = a;
     wordline_seen = 1'b0;
     vg_v[a] = 0.0;
-    leakage_pa = (ROWS - 1) * leakage_off_pa + leakage_on_pa;
+    array_leakage_pa = (ROWS - 1) * leakage_off_pa + leakage_on_pa;
+    leakage_pa = array_leakage_pa + periphery_pa;
   end
 
   always @(negedge en) begin
     vg_v[row_on] = vg_standby_v;
-    leakage_pa = ROWS * leakage_off_pa;
+    array_leakage_pa = ROWS * leakage_off_pa;
+    leakage_pa = array_leakage_pa + periphery_pa;
   end
 
   // wordline

@@ -21,6 +21,7 @@ module read_tb;
   real clocked_ns;
   real early_access_ns;
   real standby_pa;
+  real array_standby_pa;
   int  data_errors;
 
   function automatic logic [15:0] checkerboard(int row);
@@ -37,6 +38,7 @@ module read_tb;
     #1ps;
     for (int row = 0; row < 16; row++) dut.memory[row] = checkerboard(row);
     standby_pa = dut.leakage_pa;
+    array_standby_pa = dut.array_leakage_pa;
 
     // clocked read of word 10
     a = 4'd10;
@@ -62,7 +64,9 @@ module read_tb;
     $display("model_clocked_access_ns = %.6f", clocked_ns);
     $display("model_early_access_ns = %.6f", early_access_ns);
     $display("model_standby_leakage_pa = %.6g", standby_pa);
+    $display("model_array_leakage_pa = %.6g", array_standby_pa);
     $display("model_leakage_ratio = %.6g", dut.leakage_ratio);
+    $display("model_macro_ratio = %.6g", dut.macro_ratio);
     $display("model_vg_standby_v = %.6g", dut.vg_v[0]);
     $display("model_data_errors = %0d", data_errors);
     $finish;

@@ -7,7 +7,8 @@
 # schematic (PREFIXr.xcc.q) or flat for an extracted array (PREFIXr_xcc_q).
 # With MACRO and WORD, the output latch of every sense amplifier of that
 # macro instance (top for sense amplifiers at the top level) starts at the
-# complement of the word that is read first.
+# complement of the word that is read first; ROWS may then be 0 for a deck
+# without an array.
 #
 # Each node of a cell gets a behavioural current source that, in the
 # operating point alone (time 0), ties it to the supply node vdd through
@@ -69,8 +70,8 @@ if {[info exists argv0] && [file tail $argv0] eq "cellstate.tcl"} {
         usage
     }
     lassign $argv rows prefix naming state_file macro word
-    if {![string is integer -strict $rows] || $rows < 1 || $rows > 16} {
-        puts stderr "cellstate: ROWS must be from 1 to 16, not '$rows'"
+    if {![string is integer -strict $rows] || $rows < 0 || $rows > 16 || ($rows == 0 && $macro eq "")} {
+        puts stderr "cellstate: ROWS must be from 1 to 16, or 0 with a MACRO, not '$rows'"
         exit 2
     }
     if {![regexp {^[a-z][a-z0-9_.]*$} $prefix]} {

@@ -14,6 +14,7 @@ set corners {
     fs_cold {fs 1.62 0}
     sf_hot  {sf 1.98 100}
     tt      {tt 1.8 27}
+    tt_hot  {tt 1.8 100}
 }
 
 proc fail {message} {
@@ -245,7 +246,7 @@ proc width_sweep {corner} {
 
 file mkdir $folder
 write_text [file join $folder row.spice] [sweep_row]
-foreach corner {ff_hot fs_cold} {
+foreach corner {ff_hot fs_cold tt_hot} {
     breakdown $corner
     pull_up_curve $corner
     balance $corner

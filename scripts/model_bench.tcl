@@ -36,7 +36,7 @@ proc model::predict {parameter_file folder} {
         error "the model stopped (see $log)"
     }
     return [figures $log {model_clocked_access_ns model_early_access_ns model_standby_leakage_pa
-        model_leakage_ratio model_vg_standby_v model_data_errors}]
+        model_array_leakage_pa model_leakage_ratio model_macro_ratio model_vg_standby_v model_data_errors}]
 }
 
 # the worse of the two reads' errors, in percent of the transistors' time
@@ -78,7 +78,9 @@ proc model::bench {} {
     puts "transistor_access_ns = [dict get $reads clocked_access_ns]"
     puts "transistor_early_access_ns = [dict get $reads early_access_ns]"
     puts "model_standby_leakage_pa = [dict get $model model_standby_leakage_pa]"
+    puts "model_array_leakage_pa = [dict get $model model_array_leakage_pa]"
     puts "model_leakage_ratio = [dict get $model model_leakage_ratio]"
+    puts "model_macro_ratio = [dict get $model model_macro_ratio]"
     puts "model_vg_standby_v = [dict get $model model_vg_standby_v]"
 }
 

@@ -159,6 +159,10 @@ proc model::parameters {} {
     dict set parameters leakage_off_pa [dict get $leakage standby_pa]
     dict set parameters vg_standby_v [dict get $leakage op_vg_row0]
 
+    # the periphery's standby current, every block without the array
+    set periphery [simulate periphery_standby benches/model/periphery_standby.sp {} {periphery_pa}]
+    dict set parameters periphery_pa [dict get $periphery periphery_pa]
+
     # least cell split through the disturbance; a read error anywhere in
     # the four cases counts as lost data
     dict set parameters retention_split_v [retention [simulate_retention]]

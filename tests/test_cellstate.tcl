@@ -24,7 +24,12 @@ set text [read_text $states]
 check cellstate_flat [string match "*\nbhold_xarray_xr2_xc4_q xarray.xr2_xc4_q 0 I = ({abs(0-inv)}) * ((time > 0) ? 0 : 1e-3 * (v(xarray.xr2_xc4_q) - v(vdd)))\n*" $text] $output
 check cellstate_flat_count [expr {[regexp -all -line {^bhold_} $text] == 512}]
 
-foreach arguments [list {} [list 17 xr hierarchical $states] [list 16 XBAD hierarchical $states] \
+# latches alone, for a deck without an array
+lassign [run tclsh scripts/cellstate.tcl 0 xr hierarchical $states xperiphery 10] code output
+set text [read_text $states]
+check cellstate_latches_alone [expr {$code == 0 && [regexp -all -line {^bhold_} $text] == 32 && [regexp -all -line {^bhold_xperiphery_xsense\d+_state(_b)? } $text] == 32}] $output
+
+foreach arguments [list {} [list 17 xr hierarchical $states] [list 0 xr hierarchical $states] [list 16 XBAD hierarchical $states] \
         [list 16 xr dotted $states] [list 16 xa hierarchical $states xdut 16]] {
     lassign [run tclsh scripts/cellstate.tcl {*}$arguments] code output
     check "cellstate_refuses {$arguments}" [expr {$code != 0}] $output

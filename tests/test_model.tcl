@@ -28,14 +28,18 @@ proc scaled_parameters {source target scales} {
 
 # known answer: wl to se pin 2.2 ns, se at the columns 0.2 ns later, split
 # capped at vdd, so 2.6 ns; early read 0.5 + 0.2 ns, split 40 uA x 0.7 ns /
-# 50 fF = 0.56 V, t_sense 0.3 + ln(1.4) / ln(2.5) x (0.2 - 0.3) = 0.26328 ns
+# 50 fF = 0.56 V, t_sense 0.3 + ln(1.4) / ln(2.5) x (0.2 - 0.3) = 0.26328 ns;
+# standby 16 x 200 pA in the array and 800 pA in the periphery, against
+# 16 x 1000 + 800 pA with every footer on
 lassign [model_case known tests/cases/model_known.parameters] code figures
 check model_known_runs [expr {$code == 0}] $figures
 if {$code == 0} {
     check model_known_clocked [expr {abs([dict get $figures model_clocked_access_ns] - 2.6) < 1e-4}] $figures
     check model_known_early [expr {abs([dict get $figures model_early_access_ns] - 0.96328) < 1e-4}] $figures
-    check model_known_leakage [expr {abs([dict get $figures model_standby_leakage_pa] - 3200) < 1e-6}] $figures
+    check model_known_leakage [expr {abs([dict get $figures model_standby_leakage_pa] - 4000) < 1e-6}] $figures
+    check model_known_array_leakage [expr {abs([dict get $figures model_array_leakage_pa] - 3200) < 1e-6}] $figures
     check model_known_ratio [expr {abs([dict get $figures model_leakage_ratio] - 0.2) < 1e-9}] $figures
+    check model_known_macro_ratio [expr {abs([dict get $figures model_macro_ratio] - 4000.0 / 16800) < 1e-6}] $figures
     check model_known_vg [expr {abs([dict get $figures model_vg_standby_v] - 0.45) < 1e-9}] $figures
     check model_known_data [expr {[dict get $figures model_data_errors] == 0}] $figures
 }

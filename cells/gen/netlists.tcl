@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# types cells/row.spice, cells/array.spice, cells/macro.spice, its copy
-# cells/macro_supplies.spice with the periphery on supplies of its own, and
-# the schematic copies cells/array_schematic.spice and
-# cells/macro_schematic.spice; run from the project root
+# types cells/row.spice, cells/array.spice, cells/macro.spice, its copies
+# cells/macro_supplies.spice with the periphery on supplies of its own and
+# cells/macro_periphery.spice without the array, and the schematic copies
+# cells/array_schematic.spice and cells/macro_schematic.spice; run from the
+# project root
 
 set columns 16
 set rows 16
@@ -68,9 +69,10 @@ proc array_lines {suffix} {
 }
 
 # the macro; the schematic copy carries the wires that the drawn array holds,
-# and the supplies copy puts each periphery block on a supply pair of its own
-# so that a standby deck can measure it, the array staying on vdd and vss
-proc macro_lines {suffix {supplies 0}} {
+# the supplies copy puts each periphery block on a supply pair of its own
+# so that a standby deck can measure it, the array staying on vdd and vss,
+# and the periphery copy leaves the array out
+proc macro_lines {suffix {supplies 0} {array 1}} {
     global rows columns bitlines
     foreach block {decoder control precharge sense write} {
         set vdd($block) [expr {$supplies ? "vdd_$block" : "vdd"}]
@@ -81,8 +83,10 @@ proc macro_lines {suffix {supplies 0}} {
         append ports " vdd_decoder vss_decoder vdd_control vss_control vdd_precharge vdd_sense vss_sense vdd_write vss_write"
     }
     set lines [list ".subckt macro$suffix $ports" ""]
-    lappend lines "xarray $bitlines [bus wl $rows] [bus fg $rows] vdd vss array[expr {$supplies ? "" : $suffix}]" \
-        "xdecoder [bus a 4] en wle [bus wl $rows] [bus fg $rows] $vdd(decoder) $vss(decoder) decoder" ""
+    if {$array} {
+        lappend lines "xarray $bitlines [bus wl $rows] [bus fg $rows] vdd vss array[expr {$suffix eq "_schematic" ? $suffix : ""}]"
+    }
+    lappend lines "xdecoder [bus a 4] en wle [bus wl $rows] [bus fg $rows] $vdd(decoder) $vss(decoder) decoder" ""
 
     lappend lines "* column control lines" \
         "xpre_n_driver pre_n pre_n_column $vdd(control) $vss(control) ctrl_driver" \
@@ -134,5 +138,7 @@ write_netlist cells/macro.spice [list "* cahrel top level on the drawn array: in
     $made {*}[macro_lines ""]]
 write_netlist cells/macro_supplies.spice [list "* cahrel top level on the drawn array, each periphery block on supplies of its own" \
     $made {*}[macro_lines _supplies 1]]
+write_netlist cells/macro_periphery.spice [list "* cahrel top level without its array, for the periphery's own runs" \
+    $made {*}[macro_lines _periphery 0 0]]
 write_netlist cells/macro_schematic.spice [list "* cahrel top level on the schematic array: instances and estimated wire loads" \
     $made {*}[macro_lines _schematic]]
