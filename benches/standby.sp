@@ -79,7 +79,21 @@ set prefix = xarray.xr
 save v(vdd) vdd#branch vss#branch vdd_decoder#branch vss_decoder#branch vdd_control#branch vss_control#branch
 save vdd_precharge#branch vdd_sense#branch vss_sense#branch vdd_write#branch vss_write#branch
 save vdd_copy#branch vss_copy#branch vbitline#branch
+foreach line 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xmacro.wl$line) v(xmacro.fg$line) v(xmacro.bl$line) v(xmacro.blb$line)
+end
 tran 100p 20n
+
+* every wordline and footer gate held low and every bitline held at vdd
+let line_offset = 0
+foreach line 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let line_offset = max(line_offset, vecmax(abs(v(xmacro.wl$line))))
+  let line_offset = max(line_offset, vecmax(abs(v(xmacro.fg$line))))
+  let line_offset = max(line_offset, vecmax(abs(v(vdd) - v(xmacro.bl$line))))
+  let line_offset = max(line_offset, vecmax(abs(v(vdd) - v(xmacro.blb$line))))
+end
+let line_offset_mv = line_offset * 1e3
+echo "line_offset_mv = $&line_offset_mv"
 
 * cells against their pattern in the macro and in the copy
 set prefix = xmacro.xarray.xr
