@@ -14,7 +14,7 @@ extracted := build/extracted/array_ordered.spice
 magic := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists unit-tests test footer-sweep macro clean crossings worst-pattern layout plots
+.PHONY: all netlists unit-tests test footer-sweep standby-devices macro clean crossings worst-pattern layout plots
 
 all: $(cosim_lib) netlists $(layout_gds) $(extracted)
 
@@ -90,6 +90,10 @@ $(extracted): build/extracted/array.spice scripts/order_netlist.tcl
 
 footer-sweep:
 	tclsh scripts/footer_sweep.tcl
+
+# the periphery devices off in standby with the supply across them, outside CI
+standby-devices:
+	tclsh scripts/standby_devices.tcl scripts/standby_blocks.txt build/standby_devices
 
 # the datasheet's plots into doc/plots, outside CI; they need gnuplot, which
 # Debian packages as gnuplot-nox
