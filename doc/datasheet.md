@@ -224,7 +224,31 @@ sets at the fast corner and 100 C, is much worse at tt above about 60 C.
 The crossings at ss and fs, 100 C show the same (0.945 and
 0.964), and their note traces it to the leakage that the footer does not
 gate, chiefly the junctions of the drains held at vdd and at the bitlines,
-while vg floats only a little. The tt figures were not analysed further.
+while vg floats only a little. At tt, 1.8 V and 100 C, `make footer-sweep`
+(one schematic row with its extracted loads) gives the current balance on
+vg and the leakage by device:
+
+| term at tt, 100 C, one row | current | share |
+|---|---|---|
+| into vg: pull-down channels | 82.9 pA | |
+| out: footer channel | 16.8 pA | 20.2 % |
+| out: footer drain junction | 30.4 pA | 36.7 % |
+| out: pull-down source junctions | 35.7 pA | 43.1 % |
+
+| device, one row, tt, 100 C | footer on | footer off (vg 0.071 V) |
+|---|---|---|
+| pull-downs, channel | 131.8 pA | 85.8 pA |
+| pull-downs, drain junction | 21.8 pA | 21.8 pA |
+| access devices, channel | 49.0 pA | 6.4 pA |
+| access devices, drain junction | 16.4 pA | 16.4 pA |
+| pull-ups, junction and gate-induced | 24.5 pA | 22.0 pA |
+| row supply | 276.4 pA | 185.1 pA |
+
+The junctions on vg (the footer's drain and the pull-downs' sources) carry
+80 % of what the cells bring into vg to the substrate without any vg across
+them, so vg stops at 0.071 V and the pull-downs' channel current falls by
+only a third. The drain junctions at vdd do not depend on vg at all. The
+row's ratio is 0.67 here, matching the array's 0.670 above.
 The absolute standby current at tt, 100 C (3.0 nA) is still below that of
 ff_hot (3.35 nA from the model bench's row).
 

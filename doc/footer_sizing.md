@@ -46,6 +46,19 @@ narrow enough to share fall into a leakier model bin (layout note), so each
 row end holds one 12 um finger with the schematic's drain area, and the
 extracted array floats vg to 0.304 V at ff_hot against 0.306 V here. At fs_cold the footer's channel carries 87 %.
 
+At tt, 1.8 V and 100 C (tt_hot in the sweep) the same junctions decide the
+ratio. The pull-downs bring 82.9 pA into vg, and the footer's drain junction
+(30.4 pA) and the pull-down source junctions (35.7 pA) take 80 % of it to
+the substrate, against 16.8 pA through the footer's channel. Those junctions
+need no vg to conduct, so vg stops at 0.071 V, where the pull-downs' channel
+current is still 85.8 pA against 131.8 pA with the footer on. The drain
+junctions held at vdd (pull-ups 16.0 pA, pull-downs 21.8 pA, access devices
+16.4 pA) do not depend on vg at all. The row then leaks 185.1 pA in standby
+against 276.4 pA with its footer on, a ratio of 0.67. At ff_hot the
+pull-downs' channel current with the footer on is 4.6 times larger
+(609 pA) against junctions of nearly the same size, so vg must rise to
+0.306 V before the footer and the junctions take it, and the ratio is 0.18.
+
 ## Width sweep
 
 The width sweep gives, against the footer width, the standby vg at both gmin
@@ -103,6 +116,22 @@ in: pull-down channels               1.098e-14
 out: footer channel                  9.570e-15    87.1 %
 out: footer drain junction           6.004e-16    5.5 %
 out: pull-down source junctions      8.511e-16    7.7 %
+
+leakage by device at tt_hot, whole row with its 24 um footer (A)
+device     on channel   on junction  on gidl      off channel  off junction off gidl     mechanism
+pull_up    1.952e-12    1.604e-11    6.525e-12    1.936e-12    1.604e-11    4.006e-12    junction
+pull_down  1.318e-10    2.177e-11    0.000e+00    8.580e-11    2.177e-11    0.000e+00    channel
+access     4.898e-11    1.638e-11    0.000e+00    6.388e-12    1.638e-11    0.000e+00    channel
+footer     2.053e-10                                           1.678e-11   
+row supply 2.764e-10 A with the footer on, 1.851e-10 A off (vg 0.071 V); pull-up share of the on leakage 8.9 %
+pull-up current at tt_hot against its drain voltage (A): 0.0 V: 1.532e-12, 0.2 V: 1.215e-12, 0.4 V: 1.133e-12, 0.6 V: 1.117e-12, 0.8 V: 1.113e-12, 1.0 V: 1.110e-12, 1.2 V: 1.106e-12
+
+current balance on the standby vg at tt_hot (vg 0.071 V), whole row (A)
+term                                 current      share
+in: pull-down channels               8.289e-11   
+out: footer channel                  1.678e-11    20.2 %
+out: footer drain junction           3.042e-11    36.7 %
+out: pull-down source junctions      3.569e-11    43.1 %
 
 footer width sweep at fs_cold (gmin 1e-17, then 1e-18)
 w (um)   vg (V)    vg tenth    footer (A)  trip (V)    hold margin  ratio     read vg rise (V)
