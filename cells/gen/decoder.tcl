@@ -3,55 +3,85 @@
 
 set output [file join [file dirname [file normalize [info script]]] .. decoder.spice]
 
-# nfet and pfet widths in um, and the reason written above each group
+# width, length and reason of each kind of device; off means off in standby
+# with the supply across it, gated means on a rail that is cut in standby
 array set size {
-    address   {0.42 0.84 "for two predecode gates each"}
-    low       {1.26 0.84 "with en, nfets 3x for the series stack"}
-    high      {0.84 0.84 "nfets 2x for the series stack"}
-    predecode {1 2 "for four row gates and 75 um of wire a line"}
-    select    {1.2 1.2 "series pair sized to drive the footer driver"}
-    footer    {1.5 3.5 "for the 16 um footer gate, about 30 fF"}
-    wl_nand   {0.84 0.64 "kept small since wle fans out to every row"}
-    wl        {1.5 3.5 "for 32 access gates and 75 um of wire, about 30 fF"}
-}
-
-proc width {stage type} {
-    global size
-    return [lindex $size($stage) [expr {$type eq "nfet" ? 0 : 1}]]
-}
-
-proc heading {label stage} {
-    global size
-    lassign $size($stage) nwidth pwidth reason
-    return "* $label $nwidth/$pwidth, $reason"
+    address_n   {0.42 0.18 "stacked pair, off when the address is low"}
+    address_p   {1 0.3 "off when the address is high"}
+    enable_n    {1 0.2 "three fingers, off, header and predecode gates"}
+    enable_p    {2 0.15 "on in standby"}
+    header      {4 0.3 "six fingers, off, a 4 um finger leaks less than two of 2 um"}
+    sink        {1 0.2 "off, one row select at a time"}
+    line_n      {1 0.15 "on in standby"}
+    line_p      {6 0.15 "gated, series pair, four row gates and 70 um of wire"}
+    select_n    {1 0.2 "series pair on vss_select, off"}
+    select_p    {1 0.15 "on in standby"}
+    footer_n    {1.5 0.15 "on in standby"}
+    footer_p    {5 0.15 "gated, 24 um footer and 12.5 fF of wire"}
+    bus_n       {1 0.2 "two fingers, off"}
+    bus_p       {1 0.15 "on in standby"}
+    drive_n     {6 0.15 "on in standby"}
+    drive_p     {20 0.15 "gated, every row's pass gate and one wordline"}
+    pass_p      {4 0.15 "32 access gates and 24.5 fF of wire"}
+    pass_n      {2 0.15 "pulls the wordline down to the bus"}
+    hold_n      {1.5 0.15 "on in standby"}
 }
 
 # one finger: ad = as = w*0.29, pd = ps = 2w + 0.58
-proc device {name drain gate source type width} {
-    set body [expr {$type eq "nfet" ? "vss" : "vdd"}]
+proc device {name drain gate source body kind} {
+    global size
+    lassign $size($kind) width length
+    set type [expr {[string match *_p $kind] || $kind eq "header" ? "pfet" : "nfet"}]
     set area [format %.6g [expr {$width * 0.29}]]
     set perimeter [format %.6g [expr {2 * $width + 0.58}]]
-    return "$name $drain $gate $source $body sky130_fd_pr__${type}_01v8 w=$width l=0.15 ad=$area as=$area pd=$perimeter ps=$perimeter"
+    return "$name $drain $gate $source $body sky130_fd_pr__${type}_01v8 w=$width l=$length ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
+proc reason {args} {
+    global size
+    set lines {}
+    foreach kind $args {
+        lassign $size($kind) width length reason
+        lappend lines "* $kind $width/$length, $reason"
+    }
+    return $lines
 }
 
 proc inverter {output input stage} {
     return [list \
-        [device x${output}_n $output $input vss nfet [width $stage nfet]] \
-        [device x${output}_p $output $input vdd pfet [width $stage pfet]]]
+        [device x${output}_n $output $input vss vss ${stage}_n] \
+        [device x${output}_p $output $input vdd_gated vdd_gated ${stage}_p]]
 }
 
-# the first input is at the top of the nfet stack, so give it the latest signal
-proc nand {output inputs stage} {
+# nfets in series from the output to ground, pfets in parallel to vdd
+proc nand {output inputs stage ground} {
     set lines {}
     set count [llength $inputs]
     set upper $output
     for {set index 1} {$index <= $count} {incr index} {
-        set lower [expr {$index == $count ? "vss" : "${output}_s$index"}]
-        lappend lines [device x${output}_n$index $upper [lindex $inputs $index-1] $lower nfet [width $stage nfet]]
+        set lower [expr {$index == $count ? $ground : "${output}_s$index"}]
+        lappend lines [device x${output}_n$index $upper [lindex $inputs $index-1] $lower vss ${stage}_n]
         set upper $lower
     }
     for {set index 1} {$index <= $count} {incr index} {
-        lappend lines [device x${output}_p$index $output [lindex $inputs $index-1] vdd pfet [width $stage pfet]]
+        lappend lines [device x${output}_p$index $output [lindex $inputs $index-1] vdd vdd ${stage}_p]
+    }
+    return $lines
+}
+
+# pfets in series from vdd_gated to the output, the last input nearest the
+# output; nfets in parallel to vss
+proc nor {output inputs stage} {
+    set lines {}
+    set count [llength $inputs]
+    set upper vdd_gated
+    for {set index 1} {$index <= $count} {incr index} {
+        set lower [expr {$index == $count ? $output : "${output}_s$index"}]
+        lappend lines [device x${output}_p$index $lower [lindex $inputs $index-1] $upper vdd_gated ${stage}_p]
+        set upper $lower
+    }
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines [device x${output}_n$index $output [lindex $inputs $index-1] vss vss ${stage}_n]
     }
     return $lines
 }
@@ -67,29 +97,40 @@ lappend ports vdd vss
 
 set lines [list "* row decoder, generated by cells/gen/decoder.tcl" ".subckt decoder [join $ports]"]
 
-lappend lines "" [heading "address complements" address]
+# In standby every node but the address complements has one level whatever
+# the address. Stages whose output is then low take their pfets, n-wells
+# included, from vdd_gated, which the header cuts while en is low. The row
+# selects, whose output is high, sink into vss_select, which the sinks cut.
+lappend lines "" "* address complements" {*}[reason address_n address_p]
 foreach name {a0 a1 a2 a3} {
-    lappend lines {*}[inverter ${name}b $name address]
+    lappend lines \
+        [device x${name}b_n1 ${name}b $name ${name}b_s1 vss address_n] \
+        [device x${name}b_n2 ${name}b_s1 $name vss vss address_n] \
+        [device x${name}b_p ${name}b $name vdd vdd address_p]
 }
 
-lappend lines "" [heading "a1 a0 predecode" low]
-for {set value 0} {$value < 4} {incr value} {
-    set inputs [list en [bit a0 [expr {$value & 1}]] [bit a1 [expr {$value >> 1}]]]
-    lappend lines {*}[nand low${value}b $inputs low]
+lappend lines "" "* enable complement" {*}[reason enable_n enable_p]
+for {set finger 1} {$finger <= 3} {incr finger} {
+    lappend lines [device xen_n_n$finger en_n en vss vss enable_n]
 }
+lappend lines [device xen_n_p en_n en vdd vdd enable_p]
 
-lappend lines "" [heading "a3 a2 predecode" high]
-for {set value 0} {$value < 4} {incr value} {
-    set inputs [list [bit a2 [expr {$value & 1}]] [bit a3 [expr {$value >> 1}]]]
-    lappend lines {*}[nand high${value}b $inputs high]
+lappend lines "" "* gated rails" {*}[reason header sink]
+for {set finger 1} {$finger <= 6} {incr finger} {
+    lappend lines [device xheader$finger vdd_gated en_n vdd vdd header]
 }
+lappend lines [device xsink vss_select en vss vss sink]
 
-lappend lines "" [heading "predecode lines" predecode]
+# The header stands in for an en pfet in each line, which is held low by
+# its en_n nfet while vdd_gated is cut.
+lappend lines "" "* predecode lines" {*}[reason line_n line_p]
 for {set value 0} {$value < 4} {incr value} {
-    lappend lines {*}[inverter low$value low${value}b predecode]
+    set inputs [list [bit a0 [expr {!($value & 1)}]] [bit a1 [expr {!($value >> 1)}]]]
+    lappend lines {*}[nor low$value $inputs line] [device xlow${value}_n3 low$value en_n vss vss line_n]
 }
 for {set value 0} {$value < 4} {incr value} {
-    lappend lines {*}[inverter high$value high${value}b predecode]
+    set inputs [list [bit a2 [expr {!($value & 1)}]] [bit a3 [expr {!($value >> 1)}]]]
+    lappend lines {*}[nor high$value $inputs line] [device xhigh${value}_n3 high$value en_n vss vss line_n]
 }
 
 # the predecode lines are the block's own wires, so their estimate stays here
@@ -98,24 +139,33 @@ foreach name {low0 low1 low2 low3 high0 high1 high2 high3} {
     lappend lines "cw_$name $name vss {10.5f*wire}"
 }
 
-lappend lines "" [heading "row selects" select]
+lappend lines "" "* row selects" {*}[reason select_n select_p]
 for {set row 0} {$row < 16} {incr row} {
-    lappend lines {*}[nand sel${row}b [list low[expr {$row % 4}] high[expr {$row / 4}]] select]
+    set inputs [list low[expr {$row % 4}] high[expr {$row / 4}]]
+    lappend lines {*}[nand sel${row}b $inputs select vss_select]
 }
 
-lappend lines "" [heading "footer drivers" footer]
+lappend lines "" "* footer drivers" {*}[reason footer_n footer_p]
 for {set row 0} {$row < 16} {incr row} {
     lappend lines {*}[inverter fg$row sel${row}b footer]
 }
 
-lappend lines "" [heading "wordline nands" wl_nand]
-for {set row 0} {$row < 16} {incr row} {
-    lappend lines {*}[nand wl${row}b [list wle fg$row] wl_nand]
-}
+lappend lines "" "* wle bus" {*}[reason bus_n bus_p drive_n drive_p]
+lappend lines \
+    [device xwle_n_n1 wle_n wle vss vss bus_n] \
+    [device xwle_n_n2 wle_n wle vss vss bus_n] \
+    [device xwle_n_p wle_n wle vdd vdd bus_p]
+lappend lines {*}[inverter wle_bus wle_n drive]
 
-lappend lines "" [heading "wordline drivers" wl]
+# The selected row passes the bus to its wordline and every other row holds
+# its wordline low. The pass pfet's n-well is on the bus, so neither pass
+# device has a voltage across it in standby.
+lappend lines "" "* wordline drivers" {*}[reason pass_p pass_n hold_n]
 for {set row 0} {$row < 16} {incr row} {
-    lappend lines {*}[inverter wl$row wl${row}b wl]
+    lappend lines \
+        [device xwl${row}_p wl$row sel${row}b wle_bus wle_bus pass_p] \
+        [device xwl${row}_n wl$row fg$row wle_bus vss pass_n] \
+        [device xwl${row}_hold wl$row sel${row}b vss vss hold_n]
 }
 
 lappend lines ".ends decoder"
