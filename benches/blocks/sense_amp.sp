@@ -26,10 +26,23 @@ cl_q q 0 10f
 * the latch starts at the complement of the first read
 .nodeset v(xdut.state)=0 v(xdut.state_b)={vdd}
 
+* two more in standby, each on a ground of its own, one holding q at 1 and
+* the other at 0, with each latch tied to its level at time 0 alone
+vse_idle se_idle_src 0 0
+xse_idle se_idle_src 0 0 vdd vdd se_idle sky130_fd_sc_hd__buf_2
+vss_one vss_one 0 0
+vss_zero vss_zero 0 0
+xone se_idle vdd vdd q_high vdd vss_one sense_amp
+xzero se_idle vdd vdd q_low vdd vss_zero sense_amp
+cl_one q_high 0 10f
+cl_zero q_low 0 10f
+bhold_one xone.state 0 I = (time > 0) ? 0 : 1e-3 * (v(xone.state) - v(vdd))
+bhold_zero xzero.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xzero.state_b) - v(vdd))
+
 .tran 5p 20n
 
 .control
-save v(vdd) v(se) v(bl) v(blb) v(q)
+save v(vdd) v(se) v(bl) v(blb) v(q) v(q_high) v(q_low) vss_one#branch vss_zero#branch
 run
 let half = v(vdd)[0] * 0.5
 meas tran q_start find v(q) at=0.5n
@@ -41,7 +54,18 @@ let se_to_q_one_ns = t_one * 1e9
 let se_to_q_zero_ns = t_zero * 1e9
 let q_one_v = q_one
 let q_zero_v = q_zero
-print se_to_q_one_ns se_to_q_zero_ns q_one_v q_zero_v
+
+* standby current of each held level, and the worse of the two
+meas tran held_one find v(q_high) at=19n
+meas tran held_zero find v(q_low) at=19n
+meas tran idle_one avg i(vss_one) from=2n to=20n
+meas tran idle_zero avg i(vss_zero) from=2n to=20n
+let held_one_v = held_one
+let held_zero_v = held_zero
+let standby_one_pa = idle_one * 1e12
+let standby_zero_pa = idle_zero * 1e12
+let standby_pa = max(standby_one_pa, standby_zero_pa)
+print se_to_q_one_ns se_to_q_zero_ns q_one_v q_zero_v held_one_v held_zero_v standby_one_pa standby_zero_pa standby_pa
 .endc
 
 .end

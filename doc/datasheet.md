@@ -172,10 +172,10 @@ Liberty corners, on a 45 by 45 um die.
 | block | area | source |
 |---|---|---|
 | array with its 16 footers and taps | 6140 um2 (66.85 by 91.85 um) | drawn (`layout/array.tcl`) |
-| decoder | 1060 um2 | estimated |
-| 16 columns of precharge, sense amplifier and write driver | 2020 um2 | estimated |
+| decoder | 1250 um2 | estimated |
+| 16 columns of precharge, sense amplifier and write driver | 2610 um2 | estimated |
 | three control drivers | 330 um2 | estimated |
-| macro without the sequencer | about 9550 um2, 37 um2 a bit | drawn array, other blocks estimated |
+| macro without the sequencer | about 10330 um2, 40 um2 a bit | drawn array, other blocks estimated |
 | sequencer | 2025 um2 die | the flow's die area |
 
 The array takes 24.0 um2 a bit, with a cell of 2.2 by 5.7 um under ordinary
