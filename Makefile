@@ -82,11 +82,12 @@ layout:
 	$(magic) layout/array.tcl
 
 # the extracted array in the schematic's device order, which the macro benches
-# simulate (signoff/cahrel.toml names it)
+# simulate (signoff/cahrel.toml names it); couplings under 0.1 fF go to vss,
+# which keeps each net's capacitance and cuts the solver's time by more than half
 build/extracted/array.spice: $(layout_gds) cells/array.spice cells/row.spice cells/bitcell.spice signoff/array.toml
 	signoff extract signoff/array.toml array
 $(extracted): build/extracted/array.spice scripts/order_netlist.tcl
-	tclsh scripts/order_netlist.tcl $< $@
+	tclsh scripts/order_netlist.tcl $< $@ 1e-16
 
 footer-sweep:
 	tclsh scripts/footer_sweep.tcl

@@ -67,7 +67,11 @@ access, march_ends and leakage benches simulate signoff's
 extraction of the drawn array with its devices put in the schematic's order
 by `scripts/order_netlist.tcl`, because in Magic's order the operating
 point of the macro at fs_cold fails its first Newton solve (design review,
-X3).
+X3). The same script moves every coupling under 0.1 fF between two signal
+nets onto both nets as capacitance to vss, which keeps each net's total and
+replaces 3,654 of the 7,206 extracted capacitors with 592 to vss. At
+tt the access time moved by 1.3 ps, the bitline split by 3.7 mV and the
+leakage ratio at ff_hot by less than 0.0001.
 
 `signoff run signoff/array.toml` judges the drawn array alone: zero DRC
 errors in Magic and KLayout, an LVS match of its 1552 devices and 66 ports,
