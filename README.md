@@ -165,10 +165,10 @@ must hold rst_n low from the start of the run.
 | bitcell | `cells/bitcell.spice` | pull-down 0.64/0.15, access 0.42/0.15, pull-up 0.42/0.5 um |
 | row | `cells/row.spice` | 16 cells on one vg, footer 24/0.15 um |
 | array | `cells/array.spice` | 16 rows, drawn by `layout/array.tcl` |
-| decoder | `cells/decoder.spice` | NAND3 and NAND2 predecode, row NAND, fg inverter, wle NAND and wl inverter |
+| decoder | `cells/decoder.spice` | NOR predecode with 6 um pfets and fg inverters of 1.5/5 um on a supply cut by a 24/0.3 um header, row NANDs of 1/0.2 um, a 6/20 um wle bus passed to the selected wordline by a 4/1 um pass gate |
 | precharge | `cells/precharge.spice` | two 0.42 um pull-ups and a 0.42 um equaliser |
-| sense_amp | `cells/sense_amp.spice` | StrongARM latch with 2/0.3 um inputs, NOR SR latch, output inverter |
-| write_driver | `cells/write_driver.spice` | cross-coupled pull-ups enabled by we, 1 um pull-down stacks |
+| sense_amp | `cells/sense_amp.spice` | StrongARM latch with 2/0.3 um inputs and two 1/0.2 um tail fingers, NOR SR latch, output inverter, with pfets off in standby at 2/0.28 um |
+| write_driver | `cells/write_driver.spice` | cross-coupled pull-ups enabled by we, pull-downs of two 1/0.18 um we devices over a 1/0.15 um data device |
 | ctrl_driver | `cells/ctrl_driver.spice` | four inverters up to 9/20 um |
 | macro | `cells/macro.spice` | instances and wire loads outside the array, on the drawn array (access, march_ends) |
 | macro_schematic | `cells/macro_schematic.spice`, `cells/array_schematic.spice` | the same on a schematic copy of the array that carries its wire loads |
