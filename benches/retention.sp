@@ -24,7 +24,7 @@ foreach start 0 1
     reset
     .include include/cell_save.spice
     save v(vdd) v(wl0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-    tran 100p 1000040n 0 10u
+    tran 100p 1000040n 0 50u
     .include include/retention_checks.spice
     destroy all
     delete all
