@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work, again for the two cases
 raised later about write data and retention timing (W1 and W2), and a third
 time after the first macro landed, together with the plan for the layout,
-the model and the flow (M1 to M6 and L1 to L5). Each row gives the failing
+the model and the flow (M1 to M6 and L1 to L5), and a fourth time after the
+whole macro was run in standby, together with the plan for the later
+stages (S1 to S6, with its minor findings as S7 to S9). Each row gives the failing
 case, its severity, what was done and the test or run that covers it. Runs
 are named by their configuration and bench.
 
@@ -217,6 +219,92 @@ are named by their configuration and bench.
        active, and its bitline capacitance is the charge that bl0 of the
        extracted array gives up over a 0.2 V step.
      - ``retention`` and ``model``.
+   * - S1
+     - The periphery sets the macro's standby current. With every input
+       low, the first periphery drew 20.1 uA at ff_hot and 46.1 nA at tt
+       at the macro's pins against the array's 3.36 nA and 6.96 pA: its
+       pfets were drawn at 0.15 um, and the footers saved under 0.1 %.
+     - serious
+     - The decoder, control drivers, sense amplifiers and write drivers
+       were redesigned for standby (standby note, the blocks): longer channels,
+       stacks, and a header on the decoder's drivers with their n-wells on
+       the cut rail. The periphery now leaks 1.58 nA at ff_hot and 3.9 pA
+       at tt, under the array's own current at both.
+     - ``standby`` at every corner and the row ``macro_standby_ratio``
+       (0.2505 at ff_hot, at most 0.33333); the planted fault
+       ``ctrl_pull_up_short`` fails that row.
+   * - S2
+     - Mending the pfets alone does not meet that budget: short nfets off
+       with the supply across them leak about 4 nA at ff_hot, and at long
+       channels a pfet's off current is mostly gate-induced drain leakage
+       into its n-well, which a header on its source does not cut.
+     - serious
+     - Every device off with the supply across it, nfet or pfet, is listed
+       by ``make standby-devices`` with its off current at ff_hot and tt,
+       and each block has an allocation of the periphery's budget at both
+       corners; the decoder's header-cut stages have their n-wells on the
+       cut rail. The cold corners are reported. The goal of 0.2, which
+       needs the periphery under about 0.34 nA at ff_hot, is missed after
+       three recorded attempts and stays in the pending list at 0.2505.
+     - The per-block figures of ``standby``, and the tables of ``make
+       standby-devices`` (outside CI) in the standby note.
+   * - S3
+     - Reverse body bias of idle rows may cost more than it saves: the
+       footer has already cut the subthreshold current, junctions and
+       gate-induced leakage carry most of the rest, the p-well's junction
+       to the deep n-well adds current, and an idle counter in the
+       sequencer has no address and leaks more than the array.
+     - serious
+     - None in this macro: the mode is not built. The body-bias stage
+       shows its net saving from operating points, with its supply,
+       switches and per-row timers counted, before anything is drawn.
+     - The body-bias stage's first run (not yet made).
+   * - S4
+     - The bias takes devices outside the kit's model ranges (VBS below
+       -1.95 V on an access device, VGS above 1.95 V on a switch to a
+       negative rail, an n+ diffusion on the bias rail in the substrate).
+     - serious
+     - None in this macro: the mode is not built. The body-bias stage
+       chooses the bias and the switch from the device ranges first.
+     - The body-bias stage's device-range run (not yet made).
+   * - S5
+     - Per-row wells change the row pitch after the periphery would be
+       drawn.
+     - serious
+     - The body-bias stage comes before the drawn periphery and settles
+       the row pitch; the periphery is still schematic here.
+     - The order of the body-bias and drawn periphery stages.
+   * - S6
+     - The run time does not add up: 273 CPU minutes and 37.4 minutes of
+       wall time against 30, before the standby bench and the later
+       stages.
+     - serious
+     - The standby bench takes its figures from an operating point and a
+       short transient; the macro and power benches keep the schematic
+       array; the runs were shortened (see the README's run-time record).
+     - The README's record of the whole run, and the pending row
+       ``cpu_budget`` while it is over.
+   * - S7
+     - A sense amplifier pair split into 1 um fingers for a common
+       centroid falls into another model bin.
+     - minor
+     - None yet: the column is not drawn. The drawn periphery stage keeps
+       the fingers in the schematic's bin or gives the schematic the same
+       fingers.
+     - The drawn periphery stage's column LVS (not yet made).
+   * - S8
+     - A 20-seed sigma cannot show a systematic offset from the drawing.
+     - minor
+     - None yet: the column is not drawn. Its row will be the mean offset
+       plus three sigma.
+     - The drawn periphery stage's column row (not yet made).
+   * - S9
+     - A biased row's p-well must be back at 0 V within clock 0's budget,
+       or the sequencer adds a clock.
+     - minor
+     - None in this macro: the mode is not built. The body-bias stage
+       gives the wake time or the added clock.
+     - The body-bias stage (not yet made).
    * - X1
      - The footer drawn as narrow fingers with shared drains falls into a
        leakier model bin than the schematic's 24 um device, which LVS cannot
@@ -296,7 +384,7 @@ are named by their configuration and bench.
        and a factor of 2 in the sense delay fails the agreement figure.
      - ``tests/test_model.tcl``: twice the sense delay fails
        access_error_pct; half the read current is kept as a listed miss
-       (0.5 % at tt).
+       (1.65 % at tt).
    * - X7
      - Block runs of the model at fs_cold failed their operating points.
        The decoder on the extracted array, and the extracted array alone in

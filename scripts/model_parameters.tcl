@@ -129,6 +129,16 @@ proc model::simulate {run deck overrides names {which last}} {
     return [figures $log $names $which]
 }
 
+# the slower of two delays, each a positive number of ns
+proc model::slower {first second} {
+    foreach value [list $first $second] {
+        if {![number $value] || $value <= 0} {
+            error "a delay must be a positive number, not '$value'"
+        }
+    }
+    return [expr {max($first, $second)}]
+}
+
 # every block run and the parameters that they give
 proc model::parameters {} {
     variable splits
@@ -139,16 +149,24 @@ proc model::parameters {} {
     set row [simulate row_read benches/model/row_read.sp {} {t_wl_ns i_read_ua c_bl_ff}]
     set parameters [dict merge $parameters $row]
 
-    # column se driver and the latch at three splits, on that capacitance
+    # column se driver and the latch at three splits, on that capacitance;
+    # a read waits for its slowest column, so each split takes the slower of
+    # a 1 read and a 0 read
     set overrides [dict create c_bl "[dict get $row c_bl_ff]f"]
-    set names {t_se_ns t_sense_1_ns t_sense_2_ns t_sense_3_ns}
+    set names {t_se_ns}
     set index 0
     foreach share $splits {
         incr index
         dict set overrides split$index [format %.4g [expr {$share * $vdd}]]
         dict set parameters split_${index}_v [format %.4g [expr {$share * $vdd}]]
+        lappend names t_sense_${index}_rise_ns t_sense_${index}_fall_ns
     }
-    set parameters [dict merge $parameters [simulate sense benches/model/sense.sp $overrides $names]]
+    set sense [simulate sense benches/model/sense.sp $overrides $names]
+    dict set parameters t_se_ns [dict get $sense t_se_ns]
+    for {set index 1} {$index <= [llength $splits]} {incr index} {
+        dict set parameters t_sense_${index}_ns [slower [dict get $sense t_sense_${index}_rise_ns] \
+            [dict get $sense t_sense_${index}_fall_ns]]
+    }
 
     # one row's leakage with its footer off and on, and its standby vg (the
     # standby case runs first, so its vg is the first printed); the row is

@@ -60,9 +60,9 @@ foreach {name values} {zero {2.0 1.0 0.0 1.0} text {2.0 1.0 2.0 x} nan {2.0 nan 
 }
 
 # the block runs at tt against the transistor reads of the same corner
-# (2.7443 and 1.0405 ns, whole macro on the extracted array): the file as
+# (3.057 and 1.3459 ns, whole macro on the extracted array): the file as
 # it is agrees, and a factor of 2 in the sense delay must not
-set transistor {2.7443 1.0405}
+set transistor {3.057 1.3459}
 proc agreement {name file} {
     global transistor
     lassign [model_case $name $file] code figures
@@ -79,7 +79,7 @@ set file [scaled_parameters tests/cases/model_tt.parameters $scratch/model_slow_
 set error [agreement slow_sense $file]
 check model_slow_sense_fails [expr {$error > 15}] $error
 
-# at tt the latch's delay moves by 37 ps from a split of 90 mV to 1.08 V,
+# at tt the latch's delay moves by 49 ps from a split of 90 mV to 1.08 V,
 # and the early read's split is past 1 V, so half the read current moves
 # the early read by a few picoseconds; the bitline_split row sees it instead
 set file [scaled_parameters tests/cases/model_tt.parameters $scratch/model_weak_read.parameters {i_read_ua 0.5}]
@@ -98,6 +98,14 @@ check model_retention_least [expr {[model::retention tests/cases/model_retention
 check model_retention_errors [expr {[model::retention tests/cases/model_retention_errors.log] == 0.0}]
 foreach case {short garbled} {
     check model_retention_${case}_fails [catch {model::retention tests/cases/model_retention_$case.log}]
+}
+
+# the slower of a 1 read and a 0 read, in either order, and inputs that are
+# not positive delays
+check model_slower_second [expr {[model::slower 0.393 0.512] == 0.512}]
+check model_slower_first [expr {[model::slower 0.512 0.393] == 0.512}]
+foreach {name values} {zero {0 0.5} negative {0.4 -0.5} text {0.4 x} empty {{} 0.4}} {
+    check model_slower_${name}_fails [catch {model::slower {*}$values}]
 }
 
 # deck assembly: library cells dropped, $ROOT written out, vdd left to the

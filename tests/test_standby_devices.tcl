@@ -36,9 +36,9 @@ check standby_devices_high_input_no_nfet [expr {![dict exists $rows input_high,x
 
 # the listed sum is the whole supply current of a plain inverter
 foreach case {input_low input_high} {
-    set listed [dict get $rows $case,listed]
+    set listed_sum [dict get $rows $case,listed]
     set supply [dict get $rows $case,supply]
-    check standby_devices_sum_$case [expr {abs([lindex $listed 0] - [lindex $supply 0]) < 0.05 * [lindex $supply 0]}] "$listed / $supply"
+    check standby_devices_sum_$case [expr {abs([lindex $listed_sum 0] - [lindex $supply 0]) < 0.05 * [lindex $supply 0]}] "$listed_sum / $supply"
 }
 
 # garbled plans and cells fail

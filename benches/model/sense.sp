@@ -8,8 +8,11 @@ vsense host_se 0 PWL(0 0 4n 0 4.1n {vdd})
 xse host_se 0 0 vdd vdd se sky130_fd_sc_hd__buf_2
 xse_driver se se_column vdd 0 ctrl_driver
 
-* blb falls by the split before se, through 2k as a discharging cell;
-* columns 0 and 1 take the two small splits and every other the largest
+* blb falls by the split before se, through 2k as a discharging cell, so
+* the column reads 1; columns 0 to 2 take the three splits. Columns 3 to 5
+* read 0 at the same three splits, with bl falling, since the latch's two
+* outputs differ in speed and a read waits for the slower. Every other
+* column takes the largest split and reads 1
 vbl0 bl_source0 0 {vdd}
 rbl0 bl_source0 bl0 2k
 cbl0 bl0 0 {c_bl}
@@ -43,38 +46,38 @@ cq2 q2 0 5f
 * latch starts at 0, the complement of the 1 that it reads
 bhold_sa2 xsense2.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense2.state_b) - v(vdd))
 
-vbl3 bl_source3 0 {vdd}
+vbl3 bl_source3 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split1})
 rbl3 bl_source3 bl3 2k
 cbl3 bl3 0 {c_bl}
-vblb3 blb_source3 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
+vblb3 blb_source3 0 {vdd}
 rblb3 blb_source3 blb3 2k
 cblb3 blb3 0 {c_bl}
 xsense3 se_column bl3 blb3 q3 vdd 0 sense_amp
 cq3 q3 0 5f
-* latch starts at 0, the complement of the 1 that it reads
-bhold_sa3 xsense3.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense3.state_b) - v(vdd))
+* latch starts at 1, the complement of the 0 that it reads
+bhold_sa3 xsense3.state_b 0 I = (time > 0) ? 0 : 1e-3 * v(xsense3.state_b)
 
-vbl4 bl_source4 0 {vdd}
+vbl4 bl_source4 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split2})
 rbl4 bl_source4 bl4 2k
 cbl4 bl4 0 {c_bl}
-vblb4 blb_source4 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
+vblb4 blb_source4 0 {vdd}
 rblb4 blb_source4 blb4 2k
 cblb4 blb4 0 {c_bl}
 xsense4 se_column bl4 blb4 q4 vdd 0 sense_amp
 cq4 q4 0 5f
-* latch starts at 0, the complement of the 1 that it reads
-bhold_sa4 xsense4.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense4.state_b) - v(vdd))
+* latch starts at 1, the complement of the 0 that it reads
+bhold_sa4 xsense4.state_b 0 I = (time > 0) ? 0 : 1e-3 * v(xsense4.state_b)
 
-vbl5 bl_source5 0 {vdd}
+vbl5 bl_source5 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
 rbl5 bl_source5 bl5 2k
 cbl5 bl5 0 {c_bl}
-vblb5 blb_source5 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
+vblb5 blb_source5 0 {vdd}
 rblb5 blb_source5 blb5 2k
 cblb5 blb5 0 {c_bl}
 xsense5 se_column bl5 blb5 q5 vdd 0 sense_amp
 cq5 q5 0 5f
-* latch starts at 0, the complement of the 1 that it reads
-bhold_sa5 xsense5.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense5.state_b) - v(vdd))
+* latch starts at 1, the complement of the 0 that it reads
+bhold_sa5 xsense5.state_b 0 I = (time > 0) ? 0 : 1e-3 * v(xsense5.state_b)
 
 vbl6 bl_source6 0 {vdd}
 rbl6 bl_source6 bl6 2k
@@ -187,7 +190,7 @@ cq15 q15 0 5f
 bhold_sa15 xsense15.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense15.state_b) - v(vdd))
 
 .control
-save v(vdd) v(se) v(se_column) v(q0) v(q1) v(q2)
+save v(vdd) v(se) v(se_column) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
 tran 5p 7n
 let vhalf = v(vdd)[0] / 2
 meas tran t_se_pin when v(se)=vhalf rise=1
@@ -195,13 +198,22 @@ meas tran t_se_column when v(se_column)=vhalf rise=1
 let t_se_ns = (t_se_column - t_se_pin) * 1e9
 echo "t_se_ns = $&t_se_ns"
 meas tran t_q0 when v(q0)=vhalf rise=1
-let t_sense_1_ns = (t_q0 - t_se_column) * 1e9
-echo "t_sense_1_ns = $&t_sense_1_ns"
+let t_sense_1_rise_ns = (t_q0 - t_se_column) * 1e9
+echo "t_sense_1_rise_ns = $&t_sense_1_rise_ns"
 meas tran t_q1 when v(q1)=vhalf rise=1
-let t_sense_2_ns = (t_q1 - t_se_column) * 1e9
-echo "t_sense_2_ns = $&t_sense_2_ns"
+let t_sense_2_rise_ns = (t_q1 - t_se_column) * 1e9
+echo "t_sense_2_rise_ns = $&t_sense_2_rise_ns"
 meas tran t_q2 when v(q2)=vhalf rise=1
-let t_sense_3_ns = (t_q2 - t_se_column) * 1e9
-echo "t_sense_3_ns = $&t_sense_3_ns"
+let t_sense_3_rise_ns = (t_q2 - t_se_column) * 1e9
+echo "t_sense_3_rise_ns = $&t_sense_3_rise_ns"
+meas tran t_q3 when v(q3)=vhalf fall=1
+let t_sense_1_fall_ns = (t_q3 - t_se_column) * 1e9
+echo "t_sense_1_fall_ns = $&t_sense_1_fall_ns"
+meas tran t_q4 when v(q4)=vhalf fall=1
+let t_sense_2_fall_ns = (t_q4 - t_se_column) * 1e9
+echo "t_sense_2_fall_ns = $&t_sense_2_fall_ns"
+meas tran t_q5 when v(q5)=vhalf fall=1
+let t_sense_3_fall_ns = (t_q5 - t_se_column) * 1e9
+echo "t_sense_3_fall_ns = $&t_sense_3_fall_ns"
 .endc
 .end

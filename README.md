@@ -1,13 +1,17 @@
 # Cahrel
 
 Cahrel is a 256-bit static RAM macro on SKY130, 16 words of 16 bits, for
-register files and small buffers beside a processor or accelerator. Every
-idle row keeps its data with its ground cut. One nfet_01v8 footer per row
-joins the row's virtual ground (vg) to VSS, and only the addressed row's
-footer is on. An idle row's vg floats up until the footer's off current
-equals the leakage of its sixteen cells, which cuts the array's standby
-leakage to under a fifth of its leakage with every footer on (fast corner,
-100 C, extracted array). The macro is transistor-level SPICE on nfet_01v8 and
+register files and small buffers beside a processor or accelerator. In
+standby the whole macro draws 4.94 nA at its pins at ff_hot (1.98 V, 100 C)
+and 10.9 pA at tt, periphery included, a quarter of what it would draw with
+every footer on at ff_hot (standby bench, schematic periphery on the
+extracted array; the standby note gives each block). Every idle row keeps
+its data with its ground cut. One nfet_01v8 footer per row joins the row's
+virtual ground (vg) to VSS, and only the addressed row's footer is on. An
+idle row's vg floats up until the footer's off current equals the leakage
+of its sixteen cells, which cuts the array's own standby leakage (cells and
+bitlines, without the periphery) to under a fifth of its leakage with every
+footer on (fast corner, 100 C, extracted array). The macro is transistor-level SPICE on nfet_01v8 and
 pfet_01v8 only, for 1.62 to 1.98 V and 0 to 100 C, and the array with its
 footers is drawn in Magic (`layout/array.tcl`).
 
@@ -84,6 +88,56 @@ estimates, the vg strap drop and the vg undershoot.
 
 ![left row end and four columns of rows 0 and 1](doc/layout.png)
 
+## Standby at the macro's pins
+
+The figures that a user pays for are the whole macro's, at its vdd and vss
+pins with the periphery counted. The array's own figures (cells and
+bitlines) are the leakage rows above. Standby current by block, every input
+low, from `signoff sim signoff/cahrel.toml standby` at each corner, commit
+586f8e0 (schematic periphery, extracted array), in pA:
+
+| corner | array (cells, bitlines) | decoder | control drivers | sense amplifiers | write drivers | periphery | whole macro, at the pins | macro ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6.955 | 0.587 | 1.033 | 1.568 | 0.723 | 3.911 | 10.87 | 0.0721 |
+| ss_cold | 0.672 | 0.0546 | 0.106 | 0.0727 | 0.1035 | 0.337 | 1.009 | 0.0260 |
+| ff_hot | 3358.9 | 143.2 | 188.5 | 1044.9 | 202.5 | 1579.2 | 4938.1 | 0.2505 |
+| fs_cold | 0.213 | 0.062 | 0.042 | 0.043 | 0.131 | 0.278 | 0.491 | 0.0170 |
+| sf_hot | 4294.9 | 164.3 | 207.3 | 1143.1 | 234.3 | 1749.0 | 6043.9 | 0.2231 |
+
+The macro ratio is the whole macro in standby over the same macro with its
+array at every footer on (a copy of the extracted array in the same deck),
+the row `macro_standby_ratio` of the project's own, at most 0.33333 at
+ff_hot. Its goal of 0.2 is not met and stays on the pending list with its
+three recorded attempts. The first periphery, with every pfet at 0.15 um,
+drew 20.1 uA at ff_hot and 46.1 nA at tt in the same bench. The standby
+note (`doc/standby.md`) gives each block's allocation, the design of each
+block for standby and every device off in standby with its current.
+
+The redesign moved the macro's timing and power as follows (schematic
+blocks; the access time on the extracted array):
+
+| figure | bench | before (first periphery) | after |
+|---|---|---|---|
+| access time, wl to q, tt | access | 2.744 ns | 3.057 ns |
+| access time, ss_cold | access | 2.843 ns | 3.296 ns |
+| access time, fs_cold | access | 2.854 ns | 3.256 ns |
+| bitline split at se, tt | access | 1.272 V | 1.277 V |
+| power, reads and writes at 50 MHz, tt | power | 0.204 mW | 0.294 mW |
+| decoder en to fg, tt / ss_cold | decoder | 0.305 / 0.441 ns | 0.872 / 1.279 ns |
+| decoder wle to wl, tt / ss_cold | decoder | 0.151 / 0.236 ns | 0.272 / 0.448 ns |
+| control driver rise / fall, ss_cold | ctrl_driver | 0.280 / 0.277 ns | 0.547 / 0.284 ns |
+| control driver slew rise / fall, ss_cold | ctrl_driver | 137 / 88 ps | 383 / 86 ps |
+| sense amplifier se to q, 1 / 0, tt | sense_amp | 0.296 / 0.358 ns | 0.393 / 0.512 ns |
+| sense amplifier se to q, 1 / 0, ss_cold | sense_amp | 0.435 / 0.529 ns | 0.554 / 0.730 ns |
+| write driver, bitline low, tt / ss_cold | write_driver | 0.203 / 0.296 ns | 0.316 / 0.452 ns |
+| precharge restore, ss_cold | precharge | 1.056 ns | 1.056 ns |
+
+The before figures are from the runs of the first periphery (commit
+4955fc8's whole run for the access time and power; the block decks at
+their corner); the after figures from `signoff sim` of the same benches on
+the redesigned blocks. The power bench measures the whole macro only, so
+the blocks' shares of the 44 % rise were not measured.
+
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff`, besides
@@ -109,6 +163,7 @@ These targets run outside CI, and their results are kept in `doc/`:
 | `make footer-sweep` | footer width sweep, leakage by device and the current balance on vg | `doc/footer_sizing.md` |
 | `make crossings` | each block's shortest bench at the crossings that the five corners leave out, and the wire loads 15 % either side | `doc/crossings.md` |
 | `make worst-pattern` | the gated-ground paper's worst threshold pattern at 3 sigma and beyond on one row | `doc/worst_pattern.md` |
+| `make standby-devices` | every periphery device off in standby with the supply across it, with its current at ff_hot and tt, from an operating point of each block | `doc/standby.md` |
 | `make layout` | draws `build/layout/array.gds` again | `doc/layout.md` |
 | `make plots` | the datasheet's plots from their own runs (needs Debian's gnuplot-nox) | `doc/plots/` |
 

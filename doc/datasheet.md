@@ -1,13 +1,18 @@
 # Cahrel datasheet
 
 Cahrel is a 256-bit static RAM macro on SKY130, 16 words of 16 bits, for
-register files and small buffers beside a processor or accelerator. Each
-idle row keeps its data with its ground cut. One nfet_01v8 footer per row
-joins the row's virtual ground (vg) to VSS, and only the addressed row's
-footer is on during an access. An idle row's vg floats up to where the
-footer's off current equals the leakage of its sixteen cells, which cuts the
-array's standby leakage to under a fifth of its leakage with every footer on
-at the fast corner and 100 C. The macro uses nfet_01v8 and pfet_01v8 only,
+register files and small buffers beside a processor or accelerator. In
+standby the whole macro draws 4.94 nA at its pins at the fast corner, 1.98 V
+and 100 C, and 10.9 pA at tt, periphery included: 0.2505 of what it would
+draw with every footer on at the fast corner (standby bench, commit
+586f8e0, schematic periphery on the extracted array; section on standby by
+block). Each idle row keeps its data with its ground cut. One nfet_01v8
+footer per row joins the row's virtual ground (vg) to VSS, and only the
+addressed row's footer is on during an access. An idle row's vg floats up
+to where the footer's off current equals the leakage of its sixteen cells,
+which cuts the array's own standby leakage (cells and bitlines) to under a
+fifth of its leakage with every footer on at the fast corner and 100 C. The
+macro uses nfet_01v8 and pfet_01v8 only,
 runs from 1.62 to 1.98 V and 0 to 100 C, and is controlled by a
 SystemVerilog sequencer clocked at 400 MHz, one access every eight clocks
 (50 MHz).
@@ -101,6 +106,29 @@ On the extracted array at ff_hot the leakage bench gives a ratio of 0.1853
 (limit 0.333, stretch 0.2). Supply power with reads and writes alternating
 at 50 MHz at tt is 0.204 mW (power bench, schematic array, limit 0.5 mW).
 
+## Standby by block
+
+The whole macro's standby current at its pins, every input low, from
+`signoff sim signoff/cahrel.toml standby` at each corner, commit 586f8e0
+(schematic periphery, extracted array), in pA. The array column is the
+cells and bitlines alone, the array's own figure; the whole macro column is
+the macro's figure at its vdd and vss pins. The macro ratio is the whole
+macro over the same macro with its array at every footer on (row
+macro_standby_ratio, at most 0.33333 at ff_hot; goal 0.2, not met).
+
+| corner | array | decoder | control drivers | sense amplifiers | write drivers | whole macro | macro ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 6.955 | 0.587 | 1.033 | 1.568 | 0.723 | 10.87 | 0.0721 |
+| ss_cold | 0.672 | 0.0546 | 0.106 | 0.0727 | 0.1035 | 1.009 | 0.0260 |
+| ff_hot | 3358.9 | 143.2 | 188.5 | 1044.9 | 202.5 | 4938.1 | 0.2505 |
+| fs_cold | 0.213 | 0.062 | 0.042 | 0.043 | 0.131 | 0.491 | 0.0170 |
+| sf_hot | 4294.9 | 164.3 | 207.3 | 1143.1 | 234.3 | 6043.9 | 0.2231 |
+
+The periphery leaks less than the array at every corner but fs_cold, where
+both are under 0.5 pA. The standby note lists every periphery device off in
+standby with the supply across it, with its current at ff_hot and tt, and
+each block's allocation.
+
 ## Real-number model
 
 `model/cahrel.sv` is a real-number SystemVerilog model of the macro with its
@@ -114,7 +142,7 @@ parameters come from block runs at the corner (`scripts/model_parameters.tcl`):
 | i_read, the weakest cell's read current | the extracted array with row 10 reading, bitlines held at vdd |
 | c_bl | charge on bl0 of the extracted array with one column's precharge, sense amplifier and write driver |
 | t_se, se pin to the columns | ctrl_driver with 16 sense amplifiers |
-| t_sense at 5, 20 and 60 % of vdd | sense amplifier at three splits on c_bl |
+| t_sense at 5, 20 and 60 % of vdd | sense amplifier at three splits on c_bl, the slower of a 1 read and a 0 read |
 | leakage per row with the footer off and on, standby vg | one schematic row with its extracted loads |
 | least cell split after the disturbance | the retention bench |
 
@@ -140,8 +168,8 @@ Model against transistors, wordline to data time (model bench, same run):
 | fs_cold | 2.797 ns | 2.854 ns | 1.097 ns | 1.107 ns | 2.00 % |
 | sf_hot | 2.705 ns | 2.696 ns | 1.005 ns | 0.996 ns | 0.85 % |
 
-The latch's delay changes by under 40 ps between splits of 5 % and 60 % of
-vdd, so a factor of 2 in the read current moves the modelled access time by
+The latch's delay changes by about 50 ps between splits of 5 % and 60 % of
+vdd at tt, so a factor of 2 in the read current moves the modelled access time by
 under 1 % (a listed miss of the model's tests), while a factor of 2 in the
 sense delay fails the agreement row. The read current is judged by the
 bitline_split row instead.
@@ -264,7 +292,8 @@ The crossings of process, supply and temperature that the five corners leave
 out, and the wire loads at 15 % either side, were run once with each block's
 shortest bench (`make crossings`, `doc/crossings.md`). Every block works at
 every crossing, the access time on the extracted array stays between 2.66
-and 2.89 ns, and retention holds. The leakage ratio, which the specification
+and 2.89 ns, and retention holds. These crossings were run on the first
+periphery, before its redesign for standby, and not run again since. The leakage ratio, which the specification
 sets at ff_hot alone, is 0.945 at ss, 100 C and 0.964 at fs, 100 C, where
 the footer gates little of a much smaller standby current.
 
