@@ -21,3 +21,12 @@ gmin stepping and source stepping, and only the transient fallback, which
 runcheck voids, converged; the same decks converge by gmin stepping with
 the sparse solver. The retention row alone converged under KLU at every
 corner tried but ran no faster. The benches keep the sparse solver.
+
+With the periphery redesigned for standby, KLU was tried twice more. On
+the standby bench at fs_cold it failed the operating point the same way,
+with and without pivrel = 0.1. On the macro bench's standby check at
+fs_cold and ss_cold it failed dynamic gmin stepping with pivtol = 1e-30,
+and again with pivtol = 1e-30 and pivrel = 0.01, while the sparse solver
+converged both in about 9 s of analysis. A smaller absolute pivot does not
+help, so the singular steps are not pivots below 1e-13. The benches keep
+the sparse solver.
