@@ -53,37 +53,42 @@ proc inverter {output input stage} {
         [device x${output}_p $output $input vdd_gated vdd_gated ${stage}_p]]
 }
 
-# nfets in series from the output to ground, pfets in parallel to vdd
-proc nand {output inputs stage ground} {
+# devices in series from top to bottom, the first input at the top and
+# each drain on the side of the output
+proc series {output top bottom inputs body kind} {
     set lines {}
     set count [llength $inputs]
-    set upper $output
+    set suffix [string index $kind end]
     for {set index 1} {$index <= $count} {incr index} {
-        set lower [expr {$index == $count ? $ground : "${output}_s$index"}]
-        lappend lines [device x${output}_n$index $upper [lindex $inputs $index-1] $lower vss ${stage}_n]
-        set upper $lower
-    }
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend lines [device x${output}_p$index $output [lindex $inputs $index-1] vdd vdd ${stage}_p]
+        set lower [expr {$index == $count ? $bottom : "${output}_s$index"}]
+        set ends [expr {$suffix eq "p" ? [list $lower $top] : [list $top $lower]}]
+        lappend lines [device x${output}_$suffix$index [lindex $ends 0] [lindex $inputs $index-1] [lindex $ends 1] $body $kind]
+        set top $lower
     }
     return $lines
+}
+
+# devices in parallel from the output to a rail
+proc parallel {output rail inputs kind} {
+    set lines {}
+    set suffix [string index $kind end]
+    for {set index 1} {$index <= [llength $inputs]} {incr index} {
+        lappend lines [device x${output}_$suffix$index $output [lindex $inputs $index-1] $rail $rail $kind]
+    }
+    return $lines
+}
+
+# nfets in series from the output to ground, pfets in parallel to vdd
+proc nand {output inputs stage ground} {
+    return [concat [series $output $output $ground $inputs vss ${stage}_n] \
+        [parallel $output vdd $inputs ${stage}_p]]
 }
 
 # pfets in series from vdd_gated to the output, the last input nearest the
 # output; nfets in parallel to vss
 proc nor {output inputs stage} {
-    set lines {}
-    set count [llength $inputs]
-    set upper vdd_gated
-    for {set index 1} {$index <= $count} {incr index} {
-        set lower [expr {$index == $count ? $output : "${output}_s$index"}]
-        lappend lines [device x${output}_p$index $lower [lindex $inputs $index-1] $upper vdd_gated ${stage}_p]
-        set upper $lower
-    }
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend lines [device x${output}_n$index $output [lindex $inputs $index-1] vss vss ${stage}_n]
-    }
-    return $lines
+    return [concat [series $output vdd_gated $output $inputs vdd_gated ${stage}_p] \
+        [parallel $output vss $inputs ${stage}_n]]
 }
 
 proc bit {name value} {
