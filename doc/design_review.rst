@@ -185,8 +185,8 @@ are named by their configuration and bench.
      - The model bench compares a clocked and an early read (se 0.8 ns
        after wle) of the whole macro on the extracted array with the
        model's, and prints the worse error.
-     - model_agreement at every corner (worst 2.88 % at ss_cold in the
-       whole run of commit 4955fc8) and ``tests/test_model.tcl`` (twice the
+     - model_agreement at every corner (worst 4.08 % at fs_cold in the
+       whole run of commit c7f2df6) and ``tests/test_model.tcl`` (twice the
        sense delay fails; half the read current is a listed miss, X6).
    * - L2
      - The sequencer bench had no model parameters.
@@ -195,7 +195,7 @@ are named by their configuration and bench.
        ``scripts/model_parameters.tcl``, and the model stops when its
        parameter file is missing.
      - sequencer_bench at tt (0 failures in the whole run of commit
-       4955fc8) and ``tests/test_model.tcl`` (missing file).
+       c7f2df6) and ``tests/test_model.tcl`` (missing file).
    * - L3
      - A mirror-symmetric cross-coupled cell cannot be drawn.
      - serious

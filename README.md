@@ -35,9 +35,10 @@ every corner, its area, the model and the sequencer.
 ## Results
 
 Every figure below is from the whole runs `signoff run signoff/cahrel.toml`
-(verdict SIGNOFF PASS) and
+(verdict SIGNOFF OPEN, with every row met and only the goal of
+macro_standby_ratio open on the pending list) and
 `signoff run signoff/array.toml` (SIGNOFF PASS) of `.ci/run` on a clean
-clone (commit 4955fc8), with the bench named in the table, except the leakage ratio at tt.
+clone (commit c7f2df6), with the bench named in the table, except the leakage ratio at tt.
 The last column says whether the array in that bench was the extracted
 layout or the schematic. Every other block is a schematic. The worst column is over the
 five corners of the configuration, and for the two offset rows over 20
@@ -49,16 +50,18 @@ fixed-seed mismatch samples at each corner.
 | function_corners: the same at every corner | 0 | 0 | 0 at every corner | macro | schematic |
 | march_all: checkerboard and inverse on all 16 words | 0 | 0 | 0 at every corner | macro | schematic |
 | march_ends: words 0, 7, 8 and 15 | 0 | 0 | 0 at every corner | march_ends | extracted |
-| access_time: wordline to valid q, row from standby | 5 ns (stretch 4 ns) | 2.74 ns | 2.85 ns, fs_cold | access | extracted |
-| bitline_split at se, signed | at least 0 V | 1.272 V | 1.154 V, fs_cold | access | extracted |
-| sa_offset_sigma | at most 0.54 V | 10.9 mV | 12.8 mV, sf_hot | offset | none (sense amplifier alone) |
-| split over offset sigma (goal) | at least 3 | 117 | 90.5 | access, offset | extracted |
+| access_time: wordline to valid q, row from standby | 5 ns (stretch 4 ns) | 3.06 ns | 3.30 ns, ss_cold | access | extracted |
+| bitline_split at se, signed | at least 0 V | 1.277 V | 1.159 V, fs_cold | access | extracted |
+| sa_offset_sigma | at most 0.54 V | 14.4 mV | 16.5 mV, sf_hot | offset | none (sense amplifier alone) |
+| split over offset sigma (goal) | at least 3 | 88.9 | 70.2 | access, offset | extracted |
 | retention: errors after droop, bounce and 1 ms of standby | 0 | 0 | 0 at every corner | retention | schematic row, extracted loads |
 | retention_mismatch: the same over 20 samples | 0 | 0 | 0 in all 100 samples | retention | schematic row, extracted loads |
 | leakage_ratio at ff_hot (stretch 0.2) | at most 0.333 | 0.055 | 0.185, ff_hot | leakage | extracted |
 | array_leakage_ratio at ff_hot (`signoff/array.toml`) | at most 0.333 | | 0.185, ff_hot | leakage | extracted |
-| power, reads and writes alternating at 50 MHz | at most 0.5 mW | 0.204 mW | tt only | power | schematic |
-| model_agreement: model against two transistor reads, wordline to data | at most 15 % | 0.50 % | 2.88 %, ss_cold | model | extracted (reads and block runs), schematic row for leakage |
+| macro_standby_ratio: whole macro at its pins over the same with every footer on (goal 0.2) | at most 0.333 | 0.072 | 0.2505, ff_hot | standby | extracted |
+| standby_lines: wordline, footer gate or bitline offset in standby | at most 10 mV | 0.14 nV | 0.21 uV, sf_hot | standby | extracted |
+| power, reads and writes alternating at 50 MHz | at most 0.5 mW | 0.294 mW | tt only | power | schematic |
+| model_agreement: model against two transistor reads, wordline to data | at most 15 % | 1.65 % | 4.08 %, fs_cold | model | extracted (reads and block runs), schematic row for leakage |
 | sequencer_bench: failed checks, 10,016 accesses | 0 | 0 | tt only | sequencer | model |
 | sequencer_reset: outputs unknown after reset (Icarus) | 0 | 0 | tt only | sequencer | none |
 | sequencer_route: routing violations, sky130hd | 0 | 0 | | flow | none |
@@ -94,7 +97,8 @@ The figures that a user pays for are the whole macro's, at its vdd and vss
 pins with the periphery counted. The array's own figures (cells and
 bitlines) are the leakage rows above. Standby current by block, every input
 low, from `signoff sim signoff/cahrel.toml standby` at each corner, commit
-586f8e0 (schematic periphery, extracted array), in pA:
+586f8e0 (schematic periphery, extracted array), in pA. The whole run of
+commit c7f2df6 printed the same figures:
 
 | corner | array (cells, bitlines) | decoder | control drivers | sense amplifiers | write drivers | periphery | whole macro, at the pins | macro ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -280,30 +284,48 @@ the design failures met so far.
 
 ## Run time
 
-Run time of each bench in the whole `.ci/run` of commit 4955fc8 on a clean
+Run time of each bench in the whole `.ci/run` of commit c7f2df6 on a clean
 clone, from the time stamps of each run's deck or command and its log,
 summed over its runs (single-threaded ngspice, signoff's start-up left
-out). Eight runs shared the 8-core machine, and for part of the run other
-simulations of the project ran beside them, which lengthens every figure:
+out). Eight runs shared the 8-core machine and nothing else ran on it:
 
-| bench | what one run holds | runs | total |
-|---|---|---|---|
-| macro | two patterns, each with a standby check, 1 ms of standby and 48 accesses | 5 | 132.5 min |
-| march_ends | a standby check and 16 accesses on the extracted array | 5 | 85.4 min |
-| retention | two patterns times two starts, each with 1 ms of standby | 105 | 64.2 min |
-| model | six block runs, the model and two reads of the extracted macro | 5 | 24.4 min |
-| access | one read from standby on the extracted array | 5 | 11.5 min |
-| offset | one mismatch sample, 120 se cycles | 100 | 9.2 min |
-| power | a standby check and 8 accesses | 1 | 2.5 min |
-| sequencer | block runs at tt, the Verilator bench and the reset test | 1 | 1.5 min |
-| flow | the stock OpenROAD flow | 1 | 1.3 min |
-| leakage | standby and every footer on, transients of the extracted array | 1 | 0.6 min |
+| bench | what one run holds | runs | total | longest run |
+|---|---|---|---|---|
+| macro | two patterns, each with a standby check, 1 ms of standby and 48 accesses | 5 | 118.2 min | 24.1 min |
+| retention | two patterns times two starts, each with 1 ms of standby | 105 | 59.6 min | 0.7 min |
+| march_ends | a standby check and 16 accesses on the extracted array | 5 | 30.7 min | 6.7 min |
+| model | six block runs, the model and two reads of the extracted macro | 5 | 12.6 min | 2.6 min |
+| offset | one mismatch sample, 120 se cycles | 100 | 6.8 min | 0.1 min |
+| standby | the whole macro in standby, with a copy of the array at every footer on | 5 | 5.5 min | 1.2 min |
+| access | one read from standby on the extracted array | 5 | 3.4 min | 0.8 min |
+| power | a standby check and 8 accesses | 1 | 2.9 min | 2.9 min |
+| sequencer | block runs at tt, the Verilator bench and the reset test | 1 | 1.4 min | 1.4 min |
+| flow | the stock OpenROAD flow | 1 | 1.2 min | 1.2 min |
+| leakage | standby and every footer on, transients of the extracted array | 1 | 0.3 min | 0.3 min |
 
-The whole `.ci/run` (commit 4955fc8, clean clone, empty HOME) took 46.8
-minutes of wall time and 320 CPU minutes (18943 s user and 236 s system)
-on 8 cores, with SIGNOFF PASS for the array and for the macro. That is far
-over the budget of 200 CPU minutes (pending list): a 2-core machine would
-need about 160 minutes, more than the 120 that CI allows. The run of commit
-a882bb7, before the model, sequencer and flow benches joined and with the
-machine to itself, took 206 CPU minutes and 28.6 minutes of wall time. The
-block decks run only under `signoff sim`, since no row uses them.
+The whole `.ci/run` (commit c7f2df6, clean clone, empty HOME) took 33.8
+minutes of wall time and 246 CPU minutes (14481 s user and 288 s system)
+on 8 cores, with SIGNOFF PASS for the array and SIGNOFF OPEN for the macro
+(the goal of macro_standby_ratio). That is over both budgets, 30 minutes
+of wall time and 200 CPU minutes, and the macro run is over the 15 minutes
+that one run may take (pending list). The run of commit 4955fc8, on the
+first periphery, took 46.8 minutes and 320 CPU minutes with other
+simulations sharing the machine for part of it. The block decks run only
+under `signoff sim`, since no row uses them.
+
+The macro bench sets both figures. Its circuit has 14,681 equations, since
+each BSIM4 device of the kit's models carries three body nodes of its own,
+and each device gets its own model card, so one run holds about 2 GB. A
+profile of its first pattern at tt, with the machine otherwise idle, took
+556 s: 7,044 accepted and 1,571 rejected time points, 4.2 Newton
+iterations a point, 9.3 ms of device loading and 3.8 ms of factoring an
+iteration. The 1 ms of standby takes about 100 of those points and under
+10 s. Each 20 ns access at 50 MHz takes about 165 points, at 65 ps a step
+in its active clocks, so the 96 accesses are the run. With eight runs at
+once each costs about a quarter more CPU than alone. Tried besides the
+attempts on the pending list, on the first 130 ns of accesses at tt:
+Gear integration (1370 accepted points against 1034, slower), device
+bypass (about 16 % less loading time in a run that shared the machine, with
+as many points, not taken because it changes the solution that every row
+is judged on and would leave the run over budget), and KLU at the cold corners with a smaller pivot tolerance
+(its operating point still fails, see the failure note on KLU).

@@ -67,18 +67,18 @@ to 6 is ignored.
 ## Electrical characteristics
 
 Every figure in this section is from the whole run `signoff run
-signoff/cahrel.toml` of `.ci/run` on a clean clone of commit 4955fc8. The
+signoff/cahrel.toml` of `.ci/run` on a clean clone of commit c7f2df6. The
 corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff,
 1.98 V, 100 C), fs_cold (slow n, fast p, 1.62 V, 0 C) and sf_hot (fast n,
 slow p, 1.98 V, 100 C).
 
 | corner | access time, wl to q | split at se | offset sigma | split over sigma | least cell split through the disturbance | standby vg before the wake | model agreement |
 |---|---|---|---|---|---|---|---|
-| tt | 2.744 ns | 1.272 V | 10.88 mV | 116.9 | 1.402 V | 0.398 V | 0.50 % |
-| ss_cold | 2.843 ns | 1.158 V | 9.72 mV | 119.1 | 1.221 V | 0.399 V | 2.88 % |
-| ff_hot | 2.678 ns | 1.376 V | 12.68 mV | 108.5 | 1.674 V | 0.306 V | 0.50 % |
-| fs_cold | 2.854 ns | 1.154 V | 9.43 mV | 122.5 | 1.143 V | 0.477 V | 2.00 % |
-| sf_hot | 2.696 ns | 1.384 V | 12.75 mV | 108.6 | 1.685 V | 0.295 V | 0.85 % |
+| tt | 3.057 ns | 1.277 V | 14.37 mV | 88.9 | 1.402 V | 0.398 V | 1.65 % |
+| ss_cold | 3.296 ns | 1.162 V | 12.78 mV | 91.0 | 1.221 V | 0.399 V | 2.84 % |
+| ff_hot | 2.947 ns | 1.376 V | 16.25 mV | 84.7 | 1.673 V | 0.305 V | 1.32 % |
+| fs_cold | 3.256 ns | 1.159 V | 12.55 mV | 92.4 | 1.143 V | 0.476 V | 4.08 % |
+| sf_hot | 2.997 ns | 1.378 V | 16.51 mV | 83.5 | 1.685 V | 0.294 V | 1.55 % |
 
 The access time runs from the read row's wordline to the slowest q, for a
 row that starts in standby (access bench, extracted array). The split is
@@ -104,13 +104,14 @@ with its extracted loads times sixteen (model bench's block run):
 
 On the extracted array at ff_hot the leakage bench gives a ratio of 0.1853
 (limit 0.333, stretch 0.2). Supply power with reads and writes alternating
-at 50 MHz at tt is 0.204 mW (power bench, schematic array, limit 0.5 mW).
+at 50 MHz at tt is 0.294 mW (power bench, schematic array, limit 0.5 mW).
 
 ## Standby by block
 
 The whole macro's standby current at its pins, every input low, from
 `signoff sim signoff/cahrel.toml standby` at each corner, commit 586f8e0
-(schematic periphery, extracted array), in pA. The array column is the
+(schematic periphery, extracted array), in pA. The whole run of commit
+c7f2df6 printed the same figures. The array column is the
 cells and bitlines alone, the array's own figure; the whole macro column is
 the macro's figure at its vdd and vss pins. The macro ratio is the whole
 macro over the same macro with its array at every footer on (row
@@ -162,11 +163,11 @@ Model against transistors, wordline to data time (model bench, same run):
 
 | corner | model, clocked | transistors, clocked | model, early | transistors, early | access_error_pct |
 |---|---|---|---|---|---|
-| tt | 2.746 ns | 2.744 ns | 1.046 ns | 1.041 ns | 0.50 % |
-| ss_cold | 2.823 ns | 2.843 ns | 1.123 ns | 1.092 ns | 2.88 % |
-| ff_hot | 2.691 ns | 2.678 ns | 0.991 ns | 0.988 ns | 0.50 % |
-| fs_cold | 2.797 ns | 2.854 ns | 1.097 ns | 1.107 ns | 2.00 % |
-| sf_hot | 2.705 ns | 2.696 ns | 1.005 ns | 0.996 ns | 0.85 % |
+| tt | 3.024 ns | 3.057 ns | 1.324 ns | 1.346 ns | 1.65 % |
+| ss_cold | 3.210 ns | 3.296 ns | 1.510 ns | 1.554 ns | 2.84 % |
+| ff_hot | 2.926 ns | 2.947 ns | 1.226 ns | 1.242 ns | 1.32 % |
+| fs_cold | 3.148 ns | 3.256 ns | 1.448 ns | 1.510 ns | 4.08 % |
+| sf_hot | 2.971 ns | 2.997 ns | 1.271 ns | 1.291 ns | 1.55 % |
 
 The latch's delay changes by about 50 ps between splits of 5 % and 60 % of
 vdd at tt, so a factor of 2 in the read current moves the modelled access time by
@@ -234,7 +235,9 @@ kit's nfet_01v8 model is binned by width. At 24 um the read vg rise is
 A read of word 10 from standby at tt on the extracted array (access bench,
 `make plots`): wl10 crosses half of vdd at 4.926 ns, se reaches the columns
 2.38 ns later, and q0 follows 2.744 ns after the wordline, with a least
-split of 1.272 V at se.
+split of 1.272 V at se. The plot was made on the first periphery and has
+not been made again since the periphery was redesigned for standby. The
+access bench of commit c7f2df6 gives 3.057 ns and 1.277 V at tt.
 
 ![array leakage against temperature at tt](plots/leakage_temperature.png)
 
