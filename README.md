@@ -324,7 +324,10 @@ iteration. The 1 ms of standby takes about 100 of those points and under
 in its active clocks, so the 96 accesses are the run. With eight runs at
 once each costs about a quarter more CPU than alone. Tried besides the
 attempts on the pending list, on the first 130 ns of accesses at tt:
-Gear integration (1370 accepted points against 1034, slower), device
+Gear integration (1370 accepted points against 1034, slower), a Newton
+limit of 40 iterations a time point in place of 10 (the same 1034 accepted
+and 205 rejected points, so the rejections are the truncation error's, not
+failed solves), device
 bypass (about 16 % less loading time in a run that shared the machine, with
 as many points, not taken because it changes the solution that every row
 is judged on and would leave the run over budget), and KLU at the cold corners with a smaller pivot tolerance
