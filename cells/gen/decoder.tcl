@@ -115,10 +115,7 @@ foreach name {a0 a1 a2 a3} {
 }
 
 lappend lines "" "* enable complement" {*}[reason enable_n enable_p]
-for {set finger 1} {$finger <= 3} {incr finger} {
-    lappend lines [device xen_n_n$finger en_n en vss vss enable_n]
-}
-lappend lines [device xen_n_p en_n en vdd vdd enable_p]
+lappend lines {*}[parallel en_n vss {en en en} enable_n] [device xen_n_p en_n en vdd vdd enable_p]
 
 lappend lines "" "* gated rails" {*}[reason header sink]
 for {set finger 1} {$finger <= 6} {incr finger} {
@@ -156,10 +153,7 @@ for {set row 0} {$row < 16} {incr row} {
 }
 
 lappend lines "" "* wle bus" {*}[reason bus_n bus_p drive_n drive_p]
-lappend lines \
-    [device xwle_n_n1 wle_n wle vss vss bus_n] \
-    [device xwle_n_n2 wle_n wle vss vss bus_n] \
-    [device xwle_n_p wle_n wle vdd vdd bus_p]
+lappend lines {*}[parallel wle_n vss {wle wle} bus_n] [device xwle_n_p wle_n wle vdd vdd bus_p]
 lappend lines {*}[inverter wle_bus wle_n drive]
 
 # The selected row passes the bus to its wordline and every other row holds
