@@ -14,7 +14,7 @@ extracted := build/extracted/array_ordered.spice
 magic := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists unit-tests test footer-sweep standby-devices macro clean crossings worst-pattern layout plots
+.PHONY: all netlists unit-tests test footer-sweep body-bias standby-devices macro clean crossings worst-pattern layout plots
 
 all: $(cosim_lib) netlists $(layout_gds) $(extracted)
 
@@ -91,6 +91,11 @@ $(extracted): build/extracted/array.spice scripts/order_netlist.tcl
 
 footer-sweep:
 	tclsh scripts/footer_sweep.tcl
+
+# one standby row in a p-well isolated by deep n-well against the p-well's
+# bias, beside today's row, at ff_hot and tt, outside CI
+body-bias:
+	tclsh scripts/body_bias.tcl build/body_bias
 
 # the periphery devices off in standby with the supply across them, outside CI
 standby-devices:
