@@ -255,25 +255,33 @@ are named by their configuration and bench.
        to the deep n-well adds current, and an idle counter in the
        sequencer has no address and leaks more than the array.
      - serious
-     - None in this macro: the mode is not built. The body-bias stage
-       shows its net saving from operating points, with its supply,
-       switches and per-row timers counted, before anything is drawn.
-     - The body-bias stage's first run (not yet made).
+     - Confirmed. One row's operating points with its wells, switches,
+       drivers and timer show a loss at every bias from 0 to 1.5 V in three
+       arrangements: 3.06 nA over the array at ff_hot at best, against a
+       needed saving of 0.84 nA, and 16.9 pA at tt. The deep n-well's
+       junction to the substrate (123 to 194 pA a row) alone exceeds the
+       largest cut in the cells' current (73 pA a row). The mode is out of
+       reach and not built; it stays on the pending list.
+     - ``make body-bias`` at commit 2491ef2 (outside CI), body-bias note.
    * - S4
      - The bias takes devices outside the kit's model ranges (VBS below
        -1.95 V on an access device, VGS above 1.95 V on a switch to a
        negative rail, an n+ diffusion on the bias rail in the substrate).
      - serious
-     - None in this macro: the mode is not built. The body-bias stage
-       chooses the bias and the switch from the device ranges first.
-     - The body-bias stage's device-range run (not yet made).
+     - Confirmed. At 1.98 V the access devices on the cells' 1 side sit at
+       VBS = -1.98 V less the bias, so no bias keeps them inside the range;
+       the first-cut switches and drivers see vdd plus the bias across gate
+       and drain. A further reason the mode is not built.
+     - The device-range table of ``make body-bias`` at ff_hot.
    * - S5
      - Per-row wells change the row pitch after the periphery would be
        drawn.
      - serious
-     - The body-bias stage comes before the drawn periphery and settles
-       the row pitch; the periphery is still schematic here.
-     - The order of the body-bias and drawn periphery stages.
+     - The body-bias stage came before the drawn periphery. Since the mode
+       is out of reach the array keeps its 5.7 um row pitch without walls
+       (walls would have cost about 25 % of the array's area, or 12 % with
+       wells shared by two rows), and the periphery is drawn at that pitch.
+     - The body-bias note's well table; the order of the stages.
    * - S6
      - The run time does not add up: 273 CPU minutes and 37.4 minutes of
        wall time against 30, before the standby bench and the later

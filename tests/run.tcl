@@ -28,6 +28,14 @@ proc listed_miss {name condition reason} {
     }
 }
 
+# a proc's answer, or {error MESSAGE}
+proc answer {args} {
+    if {[catch {uplevel 1 $args} result]} {
+        return [list error $result]
+    }
+    return $result
+}
+
 # runs a command, returning {exit_code output}
 proc run {args} {
     set code [catch {exec {*}$args 2>@1} output options]

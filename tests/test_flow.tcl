@@ -3,45 +3,37 @@
 
 source scripts/flow.tcl
 
-# a proc's answer, or {error MESSAGE}
-proc flow_try {args} {
-    if {[catch {uplevel 1 $args} result]} {
-        return [list error $result]
-    }
-    return $result
-}
-
 # known answers: setup is worst at slow and negative, hold worst at fast,
 # with the corners in both orders
 foreach order {slow_first fast_first} {
-    set slacks [flow_try flow_corner_slacks tests/cases/flow_finish_$order.rpt]
+    set slacks [answer flow_corner_slacks tests/cases/flow_finish_$order.rpt]
     check flow_${order}_setup_worst [expr {[dict get $slacks setup] eq "-0.0412"}] $slacks
     check flow_${order}_hold_worst [expr {[dict get $slacks hold] eq "0.0870"}] $slacks
 }
 
 # the final count, not an iteration's
-set count [flow_try flow_route_violations tests/cases/flow_route.json]
+set count [answer flow_route_violations tests/cases/flow_route.json]
 check flow_route_final_count [expr {$count eq "3"}] $count
 
 # inputs that must fail
-set answer [flow_try flow_corner_slacks $scratch/flow_no_such.rpt]
+set answer [answer flow_corner_slacks $scratch/flow_no_such.rpt]
 check flow_missing_report_fails [string match "error {cannot read *}" $answer] $answer
-set answer [flow_try flow_route_violations $scratch/flow_no_such.json]
+set answer [answer flow_route_violations $scratch/flow_no_such.json]
 check flow_missing_json_fails [string match "error {cannot read *}" $answer] $answer
-set answer [flow_try flow_corner_slacks tests/cases/flow_finish_garbled.rpt]
+set answer [answer flow_corner_slacks tests/cases/flow_finish_garbled.rpt]
 check flow_garbled_slack_fails [string match "error {unreadable line '*0.81\\\[WARNING*}" $answer] $answer
 set channel [open $scratch/flow_nan.rpt w]
 puts $channel "finish worst slack by corner\ncorner slow worst slack max nan\ncorner slow worst slack min 0.31"
 close $channel
-set answer [flow_try flow_corner_slacks $scratch/flow_nan.rpt]
+set answer [answer flow_corner_slacks $scratch/flow_nan.rpt]
 check flow_nan_slack_fails [string match "error {unreadable value 'nan'*}" $answer] $answer
-set answer [flow_try flow_route_violations tests/cases/flow_route_garbled.json]
+set answer [answer flow_route_violations tests/cases/flow_route_garbled.json]
 check flow_garbled_count_fails [string match "error {unreadable value '\"N/A\"'*}" $answer] $answer
-set answer [flow_try flow_route_violations tests/cases/flow_route_no_count.json]
+set answer [answer flow_route_violations tests/cases/flow_route_no_count.json]
 check flow_no_count_fails [string match "error {no detailedroute__route__drc_errors in *}" $answer] $answer
-set answer [flow_try flow_corner_slacks tests/cases/flow_finish_one_corner.rpt]
+set answer [answer flow_corner_slacks tests/cases/flow_finish_one_corner.rpt]
 check flow_one_corner_fails [string match "error {no worst slack max of corner fast in *}" $answer] $answer
-set answer [flow_try flow_corner_slacks tests/cases/flow_finish_stock.rpt]
+set answer [answer flow_corner_slacks tests/cases/flow_finish_stock.rpt]
 check flow_no_section_fails [string match "error {no section *}" $answer] $answer
 
 # the script's own lines, without the words that Tcl's exec adds on a non-zero exit

@@ -4,14 +4,6 @@
 
 source scripts/sequencer_bench.tcl
 
-# a proc's answer, or {error MESSAGE}
-proc sequencer_try {args} {
-    if {[catch {uplevel 1 $args} result]} {
-        return [list error $result]
-    }
-    return $result
-}
-
 # one figure of an answer, or - where it has none
 proc sequencer_figure {answer name} {
     if {[lindex $answer 0] ne "error" && [dict exists $answer $name]} {
@@ -21,54 +13,54 @@ proc sequencer_figure {answer name} {
 }
 
 # known answers
-set figures [sequencer_try sequencer::bench_figures tests/cases/sequencer_fault.log]
+set figures [answer sequencer::bench_figures tests/cases/sequencer_fault.log]
 check sequencer_fault_failures [expr {[sequencer_figure $figures failures] eq "14899"}] $figures
 check sequencer_fault_accesses [expr {[sequencer_figure $figures accesses] eq "10016"}] $figures
 check sequencer_fault_reads [expr {[sequencer_figure $figures reads] eq "4957"}] $figures
 check sequencer_fault_writes [expr {[sequencer_figure $figures writes] eq "5030"}] $figures
 
-set figures [sequencer_try sequencer::reset_figures tests/cases/sequencer_reset.log]
+set figures [answer sequencer::reset_figures tests/cases/sequencer_reset.log]
 check sequencer_reset_unknowns [expr {[sequencer_figure $figures reset_unknowns] eq "63"}] $figures
 
 # inputs that must fail
-set answer [sequencer_try sequencer::bench_figures $scratch/sequencer_no_such.log]
+set answer [answer sequencer::bench_figures $scratch/sequencer_no_such.log]
 check sequencer_missing_log_fails [string match "error {cannot read *}" $answer] $answer
-set answer [sequencer_try sequencer::reset_figures $scratch/sequencer_no_such.log]
+set answer [answer sequencer::reset_figures $scratch/sequencer_no_such.log]
 check sequencer_missing_reset_log_fails [string match "error {cannot read *}" $answer] $answer
-set answer [sequencer_try sequencer::bench_figures tests/cases/sequencer_garbled.log]
+set answer [answer sequencer::bench_figures tests/cases/sequencer_garbled.log]
 check sequencer_garbled_fails [string match "error {unreadable line 'failures = 14899 14899'*}" $answer] $answer
-set answer [sequencer_try sequencer::reset_figures tests/cases/sequencer_reset_garbled.log]
+set answer [answer sequencer::reset_figures tests/cases/sequencer_reset_garbled.log]
 check sequencer_reset_garbled_fails [string match "error {unreadable line 'reset_unknowns = sixty-three'*}" $answer] $answer
-set answer [sequencer_try sequencer::bench_figures tests/cases/sequencer_truncated.log]
+set answer [answer sequencer::bench_figures tests/cases/sequencer_truncated.log]
 check sequencer_truncated_fails [string match "error {* prints no failures}" $answer] $answer
-set answer [sequencer_try sequencer::bench_figures tests/cases/sequencer_fatal.log]
+set answer [answer sequencer::bench_figures tests/cases/sequencer_fatal.log]
 check sequencer_fatal_fails [string match "error {* stops with *%Fatal*}" $answer] $answer
 
 # a run that checked nothing is no pass
 set channel [open $scratch/sequencer_idle.log w]
 puts $channel "accesses = 0\nreads = 0\nwrites = 0\nfailures = 0"
 close $channel
-set answer [sequencer_try sequencer::bench_figures $scratch/sequencer_idle.log]
+set answer [answer sequencer::bench_figures $scratch/sequencer_idle.log]
 check sequencer_idle_fails [string match "error {* checked no accesses}" $answer] $answer
 
 set channel [open $scratch/sequencer_twice.log w]
 puts $channel "accesses = 9\nreads = 4\nwrites = 5\nfailures = 0\nfailures = 2"
 close $channel
-set answer [sequencer_try sequencer::bench_figures $scratch/sequencer_twice.log]
+set answer [answer sequencer::bench_figures $scratch/sequencer_twice.log]
 check sequencer_twice_fails [string match "error {* prints failures twice}" $answer] $answer
 
 # the real RTL against the model, about ten seconds of CPU for the build
 set folder [file normalize $scratch/sequencer]
-set binary [sequencer_try sequencer::build $folder]
+set binary [answer sequencer::build $folder]
 check sequencer_bench_builds [file executable $binary] $binary
 if {[file executable $binary]} {
-    set figures [sequencer_try sequencer::simulate $binary $folder tests/cases/model_known.parameters]
+    set figures [answer sequencer::simulate $binary $folder tests/cases/model_known.parameters]
     check sequencer_bench_passes [expr {[sequencer_figure $figures failures] eq "0"}] $figures
     check sequencer_bench_accesses [expr {[string is integer -strict [sequencer_figure $figures accesses]] && [sequencer_figure $figures accesses] >= 10000}] $figures
 
-    set answer [sequencer_try sequencer::simulate $binary $folder $scratch/sequencer_no_such.parameters]
+    set answer [answer sequencer::simulate $binary $folder $scratch/sequencer_no_such.parameters]
     check sequencer_bench_without_parameters_fails [string match "error {the sequencer bench failed*}" $answer] $answer
 }
 
-set figures [sequencer_try sequencer::reset_test $folder]
+set figures [answer sequencer::reset_test $folder]
 check sequencer_reset_test_passes [expr {[sequencer_figure $figures reset_unknowns] eq "0"}] $figures

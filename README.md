@@ -67,6 +67,11 @@ fixed-seed mismatch samples at each corner.
 | sequencer_route: routing violations, sky130hd | 0 | 0 | | flow | none |
 | sequencer_setup_slack, slow and fast, 5 % derate | at least 0 ns | 0.227 ns | | flow | none |
 | sequencer_hold_slack | at least 0 ns | 0.124 ns | | flow | none |
+| body-bias mode, net saving over the array with its bias pin, switches, drivers and timers (not built) | at least 0.84 nA at ff_hot | -16.9 pA | -3.06 nA, ff_hot: out of reach | `make body-bias` | schematic row |
+
+The body-bias row is the project's own, from `make body-bias` at commit
+2491ef2 outside CI, and its limit is a quarter of the array's standby
+current (section below).
 
 The leakage row is set at ff_hot alone, and its tt figure is given for
 comparison (`signoff sim signoff/cahrel.toml leakage --corner tt`). The
@@ -142,6 +147,29 @@ their corner); the after figures from `signoff sim` of the same benches on
 the redesigned blocks. The power bench measures the whole macro only, so
 the blocks' shares of the 44 % rise were not measured.
 
+## Reverse body bias of idle rows
+
+A second standby mode, reverse body bias of idle rows in p-wells isolated by
+deep n-well (the Dynamic Vt SRAM paper), was analysed before anything was
+drawn and is out of reach, so the macro has no such mode and no bias pin.
+From operating points of one schematic row with its footer, its well
+junctions, switches, drivers and idle timer (`make body-bias`, commit
+2491ef2), the mode had to save at least 0.84 nA over the array at ff_hot, a
+quarter of the array's standby current:
+
+| arrangement | best net saving over the array, ff_hot | tt |
+|---|---|---|
+| a p-well per row, footer inside | -4.46 nA (loss), at 0 V of bias | -17.1 pA |
+| a p-well per row, footers in the substrate | -3.29 nA | -16.9 pA |
+| two rows sharing a p-well, footers in the substrate | -3.06 nA | -16.9 pA |
+
+The deep n-well's junction to the substrate at vdd alone costs more than
+any bias saves in the cells, because the footer has already cut the
+channel current that the bias would cut and junctions carry the rest. The
+access devices on each cell's 1 side also pass the kit's VBS range of
+-1.95 V at every bias. The body-bias note (`doc/body_bias.md`) has the
+analysis, and the array keeps its 5.7 um row pitch.
+
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff`, besides
@@ -168,6 +196,7 @@ These targets run outside CI, and their results are kept in `doc/`:
 | `make crossings` | each block's shortest bench at the crossings that the five corners leave out, and the wire loads 15 % either side | `doc/crossings.md` |
 | `make worst-pattern` | the gated-ground paper's worst threshold pattern at 3 sigma and beyond on one row | `doc/worst_pattern.md` |
 | `make standby-devices` | every periphery device off in standby with the supply across it, with its current at ff_hot and tt, from an operating point of each block | `doc/standby.md` |
+| `make body-bias` | one standby row in a p-well isolated by deep n-well against the p-well's reverse bias, with its switches, drivers and idle timer, beside today's row at ff_hot and tt | `doc/body_bias.md` |
 | `make layout` | draws `build/layout/array.gds` again | `doc/layout.md` |
 | `make plots` | the datasheet's plots from their own runs (needs Debian's gnuplot-nox) | `doc/plots/` |
 

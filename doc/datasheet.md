@@ -300,6 +300,18 @@ periphery, before its redesign for standby, and not run again since. The leakage
 sets at ff_hot alone, is 0.945 at ss, 100 C and 0.964 at fs, 100 C, where
 the footer gates little of a much smaller standby current.
 
+## Reverse body bias
+
+The macro has one standby mode, the gated ground, and no bias pin. Reverse
+body bias of idle rows in p-wells isolated by deep n-well was analysed on
+one schematic row and does not pay (`make body-bias`, commit 2491ef2,
+`doc/body_bias.md`). Over the array at ff_hot its best arrangement (two
+rows sharing a p-well, footers in the substrate) loses 3.06 nA against the
+0.84 nA that it had to save, and at tt it loses 16.9 pA. The deep n-well's
+junction to the substrate costs more than the bias saves in the cells, and
+no bias keeps the access devices inside the kit's VBS range of -1.95 V at
+1.98 V. It therefore has no entry, wake or break-even time.
+
 ## Not characterised
 
 - Noise: ngspice's devices are silent in transient, and no .noise estimate

@@ -83,6 +83,17 @@ and that bin leaks far more when off (failure note "Narrow footer fingers
 leaked nineteen times more"), so the drains are not shared. Each end has 12 um by 0.29 um of drain
 diffusion, which is the schematic's drain area of 6.96 um2 for the row.
 
+## Row pitch and isolated wells
+
+The row pitch stays at 5.7 um. Isolated p-wells for reverse body bias of
+idle rows were analysed and not drawn, because the mode loses power
+(body-bias note). They would have needed an n-well wall of 1.52 um at every
+boundary between two wells, and one sheet of deep n-well under the whole
+array. With a well per row the array would grow from 6140 um2 to about
+7660 um2 (+25 %), and with two mirrored rows sharing a well to about
+6850 um2 (+12 %), before the deep n-well's margins and the switches,
+drivers and timers beside each row.
+
 ## vg strap drop
 
 Capacitance-only extraction shows no resistance, so the drop along vg while a
