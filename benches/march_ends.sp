@@ -5,7 +5,11 @@
 .include ../build/include/state_macro.spice
 .include ../cells/macro.spice
 
-.param vdd=1.8 inv=0 wire=1
+.param vdd=1.8 inv=0 wire=1 first=0
+
+* first=1 stops after the standby check and writes its state to start.ic
+* (scripts/two_pass.tcl)
+.csparam first_pass={first}
 
 xmacro a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
@@ -26,7 +30,13 @@ let period = 2.5n
 let first_edge = 5n + 4 * period
 
 set inv = 0
+if const.first_pass = 1
+  set start_file = start.ic
+end
 .include include/standby_check.spice
+if const.first_pass = 1
+  quit
+end
 save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 save v(xmacro.wl0) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl15)
 tran 20p 350n 0 1n

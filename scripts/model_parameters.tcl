@@ -28,17 +28,22 @@ proc model::environment {name} {
     return $env($name)
 }
 
-# the lines of a deck with its includes put in place, apart from the
-# library's cells, and $ROOT written out
-proc model::inline {path} {
-    variable root
-    variable library
+proc model::read_text {path} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# the lines of a deck with its includes put in place, apart from the
+# library's cells, and $ROOT written out
+proc model::inline {path} {
+    variable root
+    variable library
+    set text [read_text $path]
     set lines {}
     foreach line [split [string trimright $text \n] \n] {
         if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> target]} {
@@ -91,12 +96,7 @@ proc model::assemble {deck out overrides} {
 # name = number lines of a log, for the names asked; a name printed more
 # than once gives its last value, or its first with which = first
 proc model::figures {log names {which last}} {
-    if {![file readable $log]} {
-        error "cannot read $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $log]
     set result {}
     foreach name $names {
         set values [regexp -all -inline -line "^$name = (\\S+)\$" $text]

@@ -30,3 +30,15 @@ and again with pivtol = 1e-30 and pivrel = 0.01, while the sparse solver
 converged both in about 9 s of analysis. A smaller absolute pivot does not
 help, so the singular steps are not pivots below 1e-13. The benches keep
 the sparse solver.
+
+Fix for the sequencer benches on the whole macro: `scripts/two_pass.tcl`
+runs each pattern twice. The first pass takes the standby check with the
+sparse solver and writes the state with `wrnodev`; the second runs the whole
+deck with KLU, holding every node inside the macro at that state for its
+operating point through `.ic` lines, which KLU converges directly at every
+corner. The pins and the host's nodes are left out of the `.ic` lines,
+because a node that only a source drives has no diagonal term, which KLU
+cannot add (ngspice stops with "out of memory"). At ss_cold one pattern of
+the macro bench took 472 s with KLU against 886 s with the sparse solver
+from the same state and 907 s from its own operating point, with the same
+read margin (0.809994 V), the same access count and no errors.
