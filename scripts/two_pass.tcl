@@ -8,8 +8,9 @@
 # state, every node inside INSTANCE held at its value for the operating
 # point. KLU runs the macro's transients about twice as fast, but its own
 # operating point of the whole macro fails at fs_cold and ss_cold. The
-# second passes of all settings run at once, and the figures of each are
-# printed as its log gives them.
+# figures of each second pass are printed as its log gives them. The passes
+# run one after another, since a run of the whole macro holds over 2 GB and
+# two at once for each of eight jobs ran the machine out of memory.
 
 source [file join [file dirname [info script]] model_parameters.tcl]
 
@@ -66,6 +67,12 @@ proc pass::figure_lines {text} {
     return [regexp -all -inline -line {^\w+ = \S+$} $text]
 }
 
+proc pass::simulate {folder name} {
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
+        error "ngspice failed on $name: $message (see $folder/run.log)"
+    }
+}
+
 proc pass::check_run {folder} {
     variable root
     set log [file join $folder run.log]
@@ -89,15 +96,12 @@ proc pass::main {argv} {
     foreach text $settings {
         set folder [prepare $deck [file join $base start_$index] $text 1]
         file delete [file join $folder start.ic]
-        if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
-            error "ngspice failed on start_$index: $message (see $folder/run.log)"
-        }
+        simulate $folder start_$index
         check_run $folder
         incr index
     }
 
-    # second passes, all at once
-    set channels {}
+    # second passes
     set index 0
     foreach text $settings {
         set folder [prepare $deck [file join $base run_$index] $text 0]
@@ -106,20 +110,8 @@ proc pass::main {argv} {
         puts $channel ".option klu"
         puts $channel [join $start \n]
         close $channel
-        lappend channels [open "|sh -c {cd '$folder' && exec ngspice -b run.sp > run.log 2>&1}" r]
+        simulate $folder run_$index
         incr index
-    }
-    set failed {}
-    set index 0
-    foreach channel $channels {
-        read $channel
-        if {[catch {close $channel} message]} {
-            lappend failed "run_$index ($message)"
-        }
-        incr index
-    }
-    if {[llength $failed]} {
-        error "ngspice failed on [join $failed {, }] (see run.log in each folder under $base)"
     }
 
     set index 0
