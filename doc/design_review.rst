@@ -289,9 +289,11 @@ are named by their configuration and bench.
      - serious
      - The standby bench takes its figures from an operating point and a
        short transient; the macro and power benches keep the schematic
-       array; the runs were shortened (see the README's run-time record).
-     - The README's record of the whole run, and the pending row
-       ``cpu_budget`` while it is over.
+       array; the runs were shortened, and the macro and march_ends benches
+       run their transients with KLU from a standby state that the sparse
+       solver found (``scripts/two_pass.tcl``). The whole run of commit
+       7f648a9 took 24.8 minutes and 178 CPU minutes, its longest run 14.6.
+     - The README's record of the whole run.
    * - S7
      - A sense amplifier pair split into 1 um fingers for a common
        centroid falls into another model bin.

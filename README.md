@@ -38,7 +38,7 @@ Every figure below is from the whole runs `signoff run signoff/cahrel.toml`
 (verdict SIGNOFF OPEN, with every row met and only the goal of
 macro_standby_ratio open on the pending list) and
 `signoff run signoff/array.toml` (SIGNOFF PASS) of `.ci/run` on a clean
-clone (commit c7f2df6), with the bench named in the table, except the leakage ratio at tt.
+clone (commit 7f648a9, whose table equals that of c7f2df6 in every worst, least and greatest figure), with the bench named in the table, except the leakage ratio at tt.
 The last column says whether the array in that bench was the extracted
 layout or the schematic. Every other block is a schematic. The worst column is over the
 five corners of the configuration, and for the two offset rows over 20
@@ -313,51 +313,52 @@ the design failures met so far.
 
 ## Run time
 
-Run time of each bench in the whole `.ci/run` of commit c7f2df6 on a clean
+Run time of each bench in the whole `.ci/run` of commit 7f648a9 on a clean
 clone, from the time stamps of each run's deck or command and its log,
 summed over its runs (single-threaded ngspice, signoff's start-up left
 out). Eight runs shared the 8-core machine and nothing else ran on it:
 
 | bench | what one run holds | runs | total | longest run |
 |---|---|---|---|---|
-| macro | two patterns, each with a standby check, 1 ms of standby and 48 accesses | 5 | 118.2 min | 24.1 min |
-| retention | two patterns times two starts, each with 1 ms of standby | 105 | 59.6 min | 0.7 min |
-| march_ends | a standby check and 16 accesses on the extracted array | 5 | 30.7 min | 6.7 min |
-| model | six block runs, the model and two reads of the extracted macro | 5 | 12.6 min | 2.6 min |
-| offset | one mismatch sample, 120 se cycles | 100 | 6.8 min | 0.1 min |
-| standby | the whole macro in standby, with a copy of the array at every footer on | 5 | 5.5 min | 1.2 min |
-| access | one read from standby on the extracted array | 5 | 3.4 min | 0.8 min |
-| power | a standby check and 8 accesses | 1 | 2.9 min | 2.9 min |
-| sequencer | block runs at tt, the Verilator bench and the reset test | 1 | 1.4 min | 1.4 min |
-| flow | the stock OpenROAD flow | 1 | 1.2 min | 1.2 min |
+| macro | two patterns, each a standby check with the sparse solver, then with KLU a standby check, 1 ms of standby and 48 accesses | 5 | 70.9 min | 14.6 min |
+| retention | two patterns times two starts, each with 1 ms of standby | 105 | 59.7 min | 0.8 min |
+| march_ends | a standby check with the sparse solver, then with KLU a standby check and 16 accesses on the extracted array | 5 | 14.3 min | 3.0 min |
+| model | six block runs, the model and two reads of the extracted macro | 5 | 10.3 min | 2.2 min |
+| offset | one mismatch sample, 120 se cycles | 100 | 6.7 min | 0.1 min |
+| standby | the whole macro in standby, with a copy of the array at every footer on | 5 | 4.2 min | 1.0 min |
+| access | one read from standby on the extracted array | 5 | 3.5 min | 0.8 min |
+| power | a standby check and 8 accesses | 1 | 2.4 min | 2.4 min |
+| sequencer | block runs at tt, the Verilator bench and the reset test | 1 | 1.1 min | 1.1 min |
+| flow | the stock OpenROAD flow | 1 | 1.0 min | 1.0 min |
 | leakage | standby and every footer on, transients of the extracted array | 1 | 0.3 min | 0.3 min |
 
-The whole `.ci/run` (commit c7f2df6, clean clone, empty HOME) took 33.8
-minutes of wall time and 246 CPU minutes (14481 s user and 288 s system)
+The whole `.ci/run` (commit 7f648a9, clean clone, empty HOME) took 24.8
+minutes of wall time and 178 CPU minutes (10438 s user and 262 s system)
 on 8 cores, with SIGNOFF PASS for the array and SIGNOFF OPEN for the macro
-(the goal of macro_standby_ratio). That is over both budgets, 30 minutes
-of wall time and 200 CPU minutes, and the macro run is over the 15 minutes
-that one run may take (pending list). The run of commit 4955fc8, on the
-first periphery, took 46.8 minutes and 320 CPU minutes with other
-simulations sharing the machine for part of it. The block decks run only
-under `signoff sim`, since no row uses them.
+(the goal of macro_standby_ratio). That is within the 30 minutes of wall
+time and 200 CPU minutes asked, and its longest run, the macro bench at
+one corner, within about 15 minutes. The run of commit c7f2df6 took 33.8
+minutes and 246 CPU minutes (macro 118.2 and march_ends 30.7 of them), and
+the block decks run only under `signoff sim`, since no row uses them.
 
-The macro bench sets both figures. Its circuit has 14,681 equations, since
-each BSIM4 device of the kit's models carries three body nodes of its own,
-and each device gets its own model card, so one run holds about 2 GB. A
-profile of its first pattern at tt, with the machine otherwise idle, took
-556 s: 7,044 accepted and 1,571 rejected time points, 4.2 Newton
-iterations a point, 9.3 ms of device loading and 3.8 ms of factoring an
-iteration. The 1 ms of standby takes about 100 of those points and under
-10 s. Each 20 ns access at 50 MHz takes about 165 points, at 65 ps a step
-in its active clocks, so the 96 accesses are the run. With eight runs at
-once each costs about a quarter more CPU than alone. Tried besides the
-attempts on the pending list, on the first 130 ns of accesses at tt:
-Gear integration (1370 accepted points against 1034, slower), a Newton
-limit of 40 iterations a time point in place of 10 (the same 1034 accepted
-and 205 rejected points, so the rejections are the truncation error's, not
-failed solves), device
-bypass (about 16 % less loading time in a run that shared the machine, with
-as many points, not taken because it changes the solution that every row
-is judged on and would leave the run over budget), and KLU at the cold corners with a smaller pivot tolerance
-(its operating point still fails, see the failure note on KLU).
+The macro bench and march_ends run through `scripts/two_pass.tcl`. The
+circuit of the whole macro has 14,681 equations, since each BSIM4 device of
+the kit's models carries three body nodes of its own, and each device gets
+its own model card, so one run holds about 2.2 GB. Its accesses are the
+run: about 165 time points for each 20 ns access at 50 MHz, with 4.2 Newton
+iterations a point. KLU factors that matrix about twice as fast as the
+sparse solver, but its own operating point of the whole macro fails at
+fs_cold and ss_cold (failure note on KLU). So each pattern runs twice. The
+first pass finds the standby state with the sparse solver and writes it
+with `wrnodev`. The second runs the whole deck with KLU, with every node
+inside the macro held at that state for the operating point by `.ic` lines.
+At ss_cold one pattern took 472 s this way against 907 s with the sparse
+solver alone, with the same read margin, and the whole run printed the same
+table as before. The two patterns of a corner run one after another,
+because two runs of the whole macro a job ran the 23 GB machine out of
+memory (failure note). Tried before, and not taken: Gear integration (more
+time points), a Newton limit of 40 iterations a point (the same points, so
+the rejections are the truncation error's), device bypass (about 16 % less
+loading time, but a changed solution), and splitting the macro bench by
+pattern, which would leave the locked rows march_all and function_* judging
+half of the patterns.
