@@ -373,7 +373,7 @@ proc bias_run {folder name text} {
 }
 
 # figures of one bias point: powers in W, currents in A
-proc bias_point {found index vdd bias footer} {
+proc bias_point {found index vdd bias} {
     foreach supply {row bitline periphery timer well_deep deep sub} {
         set $supply [bias_get $found i_${supply}_$index]
     }
@@ -523,7 +523,7 @@ proc bias_main {argv} {
             set points {}
             set index 0
             foreach bias $bias_biases {
-                set point [bias_point $found $index [dict get $bias_vdd_of $corner] $bias [dict get $bias_attempts $attempt footer]]
+                set point [bias_point $found $index [dict get $bias_vdd_of $corner] $bias]
                 bias_check_balance $point "$corner $attempt bias $bias"
                 lappend points $point
                 incr index
