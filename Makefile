@@ -14,7 +14,7 @@ extracted := build/extracted/array_ordered.spice
 magic := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists unit-tests test footer-sweep body-bias standby-devices macro clean crossings worst-pattern layout plots
+.PHONY: all netlists unit-tests test footer-sweep body-bias standby-devices macro clean crossings worst-pattern layout periphery-layout plots
 
 all: $(cosim_lib) netlists $(layout_gds) $(extracted)
 
@@ -80,6 +80,12 @@ $(layout_gds): layout/array.tcl
 	$(magic) layout/array.tcl
 layout:
 	$(magic) layout/array.tcl
+
+# first cuts of the drawn periphery, outside CI until their configurations
+# have their rows
+periphery-layout:
+	$(magic) layout/column.tcl
+	$(magic) layout/ctrl_driver.tcl
 
 # the extracted array in the schematic's device order, which the macro benches
 # simulate (signoff/cahrel.toml names it); couplings under 0.1 fF go to vss,

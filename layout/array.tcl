@@ -6,55 +6,22 @@ set columns 16
 set end_width 15.7
 set output build/layout
 
-# device generators
-proc device {name generator params} {
-    set generated [magic::gencell_makecell sky130::$generator {*}$params]
-    cellname rename $generated $name
-}
+source [file join [file dirname [info script]] draw.tcl]
 
+# device generators
 set plain {guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0}
 device pull_down sky130_fd_pr__nfet_01v8 [list w 0.64 l 0.15 nf 1 topc 1 botc 0 {*}$plain]
 device access sky130_fd_pr__nfet_01v8 [list w 0.42 l 0.15 nf 1 topc 1 botc 0 {*}$plain]
 device pull_up sky130_fd_pr__pfet_01v8 [list w 0.42 l 0.5 nf 1 topc 1 botc 0 {*}$plain]
 device footer sky130_fd_pr__nfet_01v8 [list w 12 l 0.15 nf 1 topc 1 botc 0 {*}$plain]
 
-# every cell and row end is drawn about its own centre in a frame {ox oy sx sy},
-# where sx and sy are 1 or -1 for a mirror
-set frame {0 0 1 1}
-
-proc at {x y} {
-    lassign $::frame ox oy sx sy
-    list [expr {$ox + $sx * $x}] [expr {$oy + $sy * $y}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    lassign [at $x0 $y0] ax ay
-    lassign [at $x1 $y1] bx by
-    box values [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]
-    paint $layer
-}
-
-# a via1 whose cut is centred on (x, y)
-proc via {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc mcon {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
+# every cell and row end is drawn about its own centre in a frame
 proc place {cell x y} {
     lassign $::frame ox oy sx sy
     set orientation [dict get {{1 1} 0 {-1 -1} 180 {1 -1} v {-1 1} h} [list $sx $sy]]
     lassign [at $x $y] px py
     box values $px $py $px $py
     getcell $cell $orientation child 0 0
-}
-
-proc label_port {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
 }
 
 # half cell around q, drawn again with a half turn for qb
