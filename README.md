@@ -198,6 +198,7 @@ These targets run outside CI, and their results are kept in `doc/`:
 | `make standby-devices` | every periphery device off in standby with the supply across it, with its current at ff_hot and tt, from an operating point of each block | `doc/standby.md` |
 | `make body-bias` | one standby row in a p-well isolated by deep n-well against the p-well's reverse bias, with its switches, drivers and idle timer, beside today's row at ff_hot and tt | `doc/body_bias.md` |
 | `make layout` | draws `build/layout/array.gds` again | `doc/layout.md` |
+| `make periphery-layout` | draws the first cuts of the column and the control driver into `build/layout` | `doc/column_layout.md`, `doc/ctrl_driver_layout.md` |
 | `make plots` | the datasheet's plots from their own runs (needs Debian's gnuplot-nox) | `doc/plots/` |
 
 ## Macro ports
@@ -337,7 +338,9 @@ minutes of wall time and 178 CPU minutes (10438 s user and 262 s system)
 on 8 cores, with SIGNOFF PASS for the array and SIGNOFF OPEN for the macro
 (the goal of macro_standby_ratio). That is within the 30 minutes of wall
 time and 200 CPU minutes asked, and its longest run, the macro bench at
-one corner, within about 15 minutes. The run of commit c7f2df6 took 33.8
+one corner, within about 15 minutes. The run of commit b608e5c, whose
+benches are the same, took 26.0 minutes and 184 CPU minutes, its longest run 15.7, with the same
+table. The run of commit c7f2df6 took 33.8
 minutes and 246 CPU minutes (macro 118.2 and march_ends 30.7 of them), and
 the block decks run only under `signoff sim`, since no row uses them.
 
