@@ -113,20 +113,27 @@ proc model::figures {log names {which last}} {
 }
 
 # one run of a deck in its own folder, checked as the sign-off benches are
+# ngspice on run.sp in a folder, then runcheck on its log; gives runcheck's
+# output
+proc model::run {folder name} {
+    variable root
+    set log [file join $folder run.log]
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
+        error "ngspice failed on $name: $message (see $log)"
+    }
+    if {[catch {exec tclsh [file join $root scripts runcheck.tcl] $log} message]} {
+        error "$name: $message"
+    }
+    return $message
+}
+
 proc model::simulate {run deck overrides names {which last}} {
     variable root
     set folder [file join [environment SIGNOFF_DIR] $run]
     file mkdir $folder
-    set out [file join $folder run.sp]
-    set log [file join $folder run.log]
-    assemble [file join $root $deck] $out $overrides
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
-        error "ngspice failed on $run: $message (see $log)"
-    }
-    if {[catch {exec tclsh [file join $root scripts runcheck.tcl] $log} message]} {
-        error "$run: $message"
-    }
-    return [figures $log $names $which]
+    assemble [file join $root $deck] [file join $folder run.sp] $overrides
+    run $folder $run
+    return [figures [file join $folder run.log] $names $which]
 }
 
 # the slower of two delays, each a positive number of ns

@@ -67,21 +67,6 @@ proc pass::figure_lines {text} {
     return [regexp -all -inline -line {^\w+ = \S+$} $text]
 }
 
-proc pass::simulate {folder name} {
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
-        error "ngspice failed on $name: $message (see $folder/run.log)"
-    }
-}
-
-proc pass::check_run {folder} {
-    variable root
-    set log [file join $folder run.log]
-    if {[catch {exec tclsh [file join $root scripts runcheck.tcl] $log} message]} {
-        error "[file tail $folder]: $message"
-    }
-    return $message
-}
-
 proc pass::main {argv} {
     variable root
     if {[llength $argv] < 3} {
@@ -96,12 +81,12 @@ proc pass::main {argv} {
     foreach text $settings {
         set folder [prepare $deck [file join $base start_$index] $text 1]
         file delete [file join $folder start.ic]
-        simulate $folder start_$index
-        check_run $folder
+        model::run $folder start_$index
         incr index
     }
 
     # second passes
+    set checked {}
     set index 0
     foreach text $settings {
         set folder [prepare $deck [file join $base run_$index] $text 0]
@@ -110,17 +95,15 @@ proc pass::main {argv} {
         puts $channel ".option klu"
         puts $channel [join $start \n]
         close $channel
-        simulate $folder run_$index
+        lappend checked [model::run $folder run_$index]
         incr index
     }
 
     set index 0
-    foreach text $settings {
-        set folder [file join $base run_$index]
-        set checked [check_run $folder]
+    foreach text $settings result $checked {
         puts "* $text"
-        puts [join [figure_lines [model::read_text [file join $folder run.log]]] \n]
-        puts $checked
+        puts [join [figure_lines [model::read_text [file join $base run_$index run.log]]] \n]
+        puts $result
         incr index
     }
 }
