@@ -9,14 +9,15 @@ states := $(generated)/state_macro_schematic.spice $(generated)/state_macro.spic
 	$(generated)/state_access.spice $(generated)/state_array.spice $(generated)/state_row.spice \
 	$(generated)/state_row_cells.spice $(generated)/state_periphery.spice
 stimuli := $(foreach bench,macro march_ends power retention,$(generated)/stimulus_$(bench).spice)
-layout_gds := build/layout/array.gds
+blocks_drawn := array column
+layouts := $(foreach block,$(blocks_drawn),build/layout/$(block).gds)
 extracted := build/extracted/array_ordered.spice
 magic := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists unit-tests test footer-sweep body-bias standby-devices macro clean crossings worst-pattern layout periphery-layout plots
 
-all: $(cosim_lib) netlists $(layout_gds) $(extracted)
+all: $(cosim_lib) netlists $(layouts) $(extracted)
 
 netlists: $(netlists) $(states) $(stimuli)
 
@@ -55,7 +56,7 @@ $(generated)/state_row.spice: scripts/cellstate.tcl
 $(generated)/state_row_cells.spice: scripts/cellstate.tcl
 	tclsh $< 1 xr hierarchical $@
 $(generated)/state_periphery.spice: scripts/cellstate.tcl
-	tclsh $< 0 xr hierarchical $@ xperiphery 10
+	tclsh $< 0 xr flat $@ xperiphery 10
 
 # host stimulus and clock of the sequencer benches; the clock starts at
 # start_BENCH ns, and each deck's first_edge is that start plus four clocks
@@ -75,14 +76,14 @@ test: all unit-tests
 		signoff run $$configuration || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# the drawn array with its footers, into build/layout
-$(layout_gds): layout/array.tcl
-	$(magic) layout/array.tcl
+# the drawn blocks, into build/layout; make layout draws them all again
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	$(magic) $<
 layout:
-	$(magic) layout/array.tcl
+	for block in $(blocks_drawn); do $(magic) layout/$$block.tcl || exit 1; done
 
-# first cuts of the drawn periphery, outside CI until their configurations
-# have their rows
+# first cut of the control driver, outside CI until its configuration has
+# its row
 periphery-layout:
 	$(magic) layout/column.tcl
 	$(magic) layout/ctrl_driver.tcl
@@ -90,7 +91,7 @@ periphery-layout:
 # the extracted array in the schematic's device order, which the macro benches
 # simulate (signoff/cahrel.toml names it); couplings under 0.1 fF go to vss,
 # which keeps each net's capacitance and cuts the solver's time by more than half
-build/extracted/array.spice: $(layout_gds) cells/array.spice cells/row.spice cells/bitcell.spice signoff/array.toml
+build/extracted/array.spice: build/layout/array.gds cells/array.spice cells/row.spice cells/bitcell.spice signoff/array.toml
 	signoff extract signoff/array.toml array
 $(extracted): build/extracted/array.spice scripts/order_netlist.tcl
 	tclsh scripts/order_netlist.tcl $< $@ 1e-16

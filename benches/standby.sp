@@ -12,11 +12,8 @@ vdd_decoder vdd_decoder 0 {vdd}
 vss_decoder vss_decoder 0 0
 vdd_control vdd_control 0 {vdd}
 vss_control vss_control 0 0
-vdd_precharge vdd_precharge 0 {vdd}
-vdd_sense vdd_sense 0 {vdd}
-vss_sense vss_sense 0 0
-vdd_write vdd_write 0 {vdd}
-vss_write vss_write 0 0
+vdd_column vdd_column 0 {vdd}
+vss_column vss_column 0 0
 vhost vdd_host 0 {vdd}
 
 * host pins: every control low, word 10 on the address and the
@@ -50,7 +47,7 @@ xdata15 vdd_host 0 0 vdd_host vdd_host d15 sky130_fd_sc_hd__buf_2
 xmacro a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + en wle pre_n we se vdd vss vdd_decoder vss_decoder vdd_control vss_control
-+ vdd_precharge vdd_sense vss_sense vdd_write vss_write macro_supplies
++ vdd_column vss_column macro_supplies
 
 * the macro has no state with every footer on, so a second array is held in
 * it, with its bitlines at vdd and its wordlines low as the leakage bench
@@ -77,7 +74,7 @@ set prefix = xmacro.xarray.xr
 set prefix = xarray.xr
 .include include/cell_save.spice
 save v(vdd) vdd#branch vss#branch vdd_decoder#branch vss_decoder#branch vdd_control#branch vss_control#branch
-save vdd_precharge#branch vdd_sense#branch vss_sense#branch vdd_write#branch vss_write#branch
+save vdd_column#branch vss_column#branch
 save vdd_copy#branch vss_copy#branch vbitline#branch
 foreach line 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xmacro.wl$line) v(xmacro.fg$line) v(xmacro.bl$line) v(xmacro.blb$line)
@@ -105,21 +102,19 @@ let cell_errors = cell_errors + op_errors
 
 * each block's share is the current that leaves through its own ground, so
 * the shares add up to the whole; what the bitlines lose to the cells is the
-* array's and what they lose to the write drivers is the write drivers'
+* array's and what they lose to the write drivers is the columns'
 meas tran array avg i(vss) from=10n to=20n
 meas tran decoder avg i(vss_decoder) from=10n to=20n
 meas tran control avg i(vss_control) from=10n to=20n
-meas tran sense avg i(vss_sense) from=10n to=20n
-meas tran write avg i(vss_write) from=10n to=20n
+meas tran column avg i(vss_column) from=10n to=20n
 meas tran footers_on avg i(vss_copy) from=10n to=20n
-let supply_current = i(vdd) + i(vdd_decoder) + i(vdd_control) + i(vdd_precharge) + i(vdd_sense) + i(vdd_write)
+let supply_current = i(vdd) + i(vdd_decoder) + i(vdd_control) + i(vdd_column)
 meas tran supplied avg supply_current from=10n to=20n
-let standby = array + decoder + control + sense + write
+let standby = array + decoder + control + column
 let array_pa = array * 1e12
 let decoder_pa = decoder * 1e12
 let control_pa = control * 1e12
-let sense_pa = sense * 1e12
-let write_pa = write * 1e12
+let column_pa = column * 1e12
 let periphery_pa = (standby - array) * 1e12
 let standby_pa = standby * 1e12
 let supplied_pa = -supplied * 1e12
@@ -131,8 +126,7 @@ echo "array_pa = $&array_pa"
 echo "periphery_pa = $&periphery_pa"
 echo "decoder_pa = $&decoder_pa"
 echo "control_pa = $&control_pa"
-echo "sense_pa = $&sense_pa"
-echo "write_pa = $&write_pa"
+echo "column_pa = $&column_pa"
 echo "footers_on_pa = $&footers_on_pa"
 
 * the macro's ratio is the whole macro in standby over the same macro with its

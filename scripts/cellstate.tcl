@@ -8,7 +8,8 @@
 # With MACRO and WORD, the output latch of every sense amplifier of that
 # macro instance (top for sense amplifiers at the top level) starts at the
 # complement of the word that is read first; ROWS may then be 0 for a deck
-# without an array.
+# without an array. NAMING flat also means drawn columns, whose extracted
+# latches are xcolumnC.xsense_state.
 #
 # Each node of a cell gets a behavioural current source that, in the
 # operating point alone (time 0), ties it to the supply node vdd through
@@ -54,13 +55,22 @@ proc cell_lines {rows prefix naming} {
     return $lines
 }
 
-proc latch_lines {macro word} {
+# a schematic macro holds sense amplifiers xsenseC, a drawn one the extracted
+# columns xcolumnC with the latch flattened into them
+proc latch_lines {macro word naming} {
     set lines {}
     for {set column 0} {$column < 16} {incr column} {
         set bit [expr {($word + $column) % 2}]
-        set latch [expr {$macro eq "top" ? "xsense$column" : "$macro.xsense$column"}]
-        lappend lines [tie $latch.state "1-abs($bit-inv)"]
-        lappend lines [tie $latch.state_b "abs($bit-inv)"]
+        if {$naming eq "flat"} {
+            set latch xcolumn$column.xsense_
+        } else {
+            set latch xsense$column.
+        }
+        if {$macro ne "top"} {
+            set latch $macro.$latch
+        }
+        lappend lines [tie ${latch}state "1-abs($bit-inv)"]
+        lappend lines [tie ${latch}state_b "abs($bit-inv)"]
     }
     return $lines
 }
@@ -88,7 +98,7 @@ if {[info exists argv0] && [file tail $argv0] eq "cellstate.tcl"} {
             puts stderr "cellstate: MACRO is a node name and WORD a word from 0 to 15"
             exit 2
         }
-        lappend lines {*}[latch_lines $macro $word]
+        lappend lines {*}[latch_lines $macro $word $naming]
     }
     file mkdir [file dirname $state_file]
     set channel [open $state_file w]

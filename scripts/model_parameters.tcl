@@ -9,7 +9,7 @@
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable library {array row bitcell decoder precharge sense_amp write_driver ctrl_driver}
+    variable library {array row bitcell decoder column precharge sense_amp write_driver ctrl_driver}
 
     # largest split of the sense runs, as a share of vdd
     variable splits {0.05 0.2 0.6}

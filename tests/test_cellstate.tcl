@@ -24,6 +24,13 @@ set text [read_text $states]
 check cellstate_flat [string match "*\nbhold_xarray_xr2_xc4_q xarray.xr2_xc4_q 0 I = ({abs(0-inv)}) * ((time > 0) ? 0 : 1e-3 * (v(xarray.xr2_xc4_q) - v(vdd)))\n*" $text] $output
 check cellstate_flat_count [expr {[regexp -all -line {^bhold_} $text] == 512}]
 
+# a drawn macro's extracted columns: word 3 puts bit 1 at 0, so its latch
+# starts at 1
+lassign [run tclsh scripts/cellstate.tcl 16 xmacro.xarray.xr flat $states xmacro 3] code output
+set text [read_text $states]
+check cellstate_flat_latch [string match "*\nbhold_xmacro_xcolumn1_xsense_state xmacro.xcolumn1.xsense_state 0 I = ({1-abs(0-inv)}) *" $text] $output
+check cellstate_flat_latch_count [expr {[regexp -all -line {^bhold_xmacro_xcolumn\d+_xsense_state(_b)? } $text] == 32}]
+
 # latches alone, for a deck without an array
 lassign [run tclsh scripts/cellstate.tcl 0 xr hierarchical $states xperiphery 10] code output
 set text [read_text $states]

@@ -55,10 +55,8 @@ vblb14 blb14 0 {vdd}
 vbl15 bl15 0 {vdd}
 vblb15 blb15 0 {vdd}
 
-* column 0 loads, all off
-xprecharge0 vdd bl0 blb0 vdd precharge
-xsense0 0 bl0 blb0 q0 vdd 0 sense_amp
-xwrite0 0 0 bl0 blb0 vdd 0 write_driver
+* column 0, drawn, all off, so that c_bl holds its bitline wire too
+xcolumn0 vdd 0 0 0 bl0 blb0 q0 vdd 0 column
 cq0 q0 0 5f
 
 * every vg starts at 0 V: with the decoder on the array the operating point

@@ -12,17 +12,19 @@ xse_driver se se_column vdd 0 ctrl_driver
 * the column reads 1; columns 0 to 2 take the three splits. Columns 3 to 5
 * read 0 at the same three splits, with bl falling, since the latch's two
 * outputs differ in speed and a read waits for the slower. Every other
-* column takes the largest split and reads 1
+* column takes the largest split and reads 1. c_bl is the whole bitline,
+* the drawn column's own wire included, so that wire is counted twice here;
+* it only loads the pair's gates, since each split has settled before se
 vbl0 bl_source0 0 {vdd}
 rbl0 bl_source0 bl0 2k
 cbl0 bl0 0 {c_bl}
 vblb0 blb_source0 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split1})
 rblb0 blb_source0 blb0 2k
 cblb0 blb0 0 {c_bl}
-xsense0 se_column bl0 blb0 q0 vdd 0 sense_amp
+xcolumn0 vdd se_column 0 0 bl0 blb0 q0 vdd 0 column
 cq0 q0 0 5f
 * latch starts at 0, the complement of the 1 that it reads
-bhold_sa0 xsense0.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense0.state_b) - v(vdd))
+bhold_sa0 xcolumn0.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xcolumn0.xsense_state_b) - v(vdd))
 
 vbl1 bl_source1 0 {vdd}
 rbl1 bl_source1 bl1 2k
@@ -30,10 +32,10 @@ cbl1 bl1 0 {c_bl}
 vblb1 blb_source1 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split2})
 rblb1 blb_source1 blb1 2k
 cblb1 blb1 0 {c_bl}
-xsense1 se_column bl1 blb1 q1 vdd 0 sense_amp
+xcolumn1 vdd se_column 0 0 bl1 blb1 q1 vdd 0 column
 cq1 q1 0 5f
 * latch starts at 0, the complement of the 1 that it reads
-bhold_sa1 xsense1.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense1.state_b) - v(vdd))
+bhold_sa1 xcolumn1.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xcolumn1.xsense_state_b) - v(vdd))
 
 vbl2 bl_source2 0 {vdd}
 rbl2 bl_source2 bl2 2k
@@ -41,10 +43,10 @@ cbl2 bl2 0 {c_bl}
 vblb2 blb_source2 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
 rblb2 blb_source2 blb2 2k
 cblb2 blb2 0 {c_bl}
-xsense2 se_column bl2 blb2 q2 vdd 0 sense_amp
+xcolumn2 vdd se_column 0 0 bl2 blb2 q2 vdd 0 column
 cq2 q2 0 5f
 * latch starts at 0, the complement of the 1 that it reads
-bhold_sa2 xsense2.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense2.state_b) - v(vdd))
+bhold_sa2 xcolumn2.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xcolumn2.xsense_state_b) - v(vdd))
 
 vbl3 bl_source3 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split1})
 rbl3 bl_source3 bl3 2k
@@ -52,10 +54,10 @@ cbl3 bl3 0 {c_bl}
 vblb3 blb_source3 0 {vdd}
 rblb3 blb_source3 blb3 2k
 cblb3 blb3 0 {c_bl}
-xsense3 se_column bl3 blb3 q3 vdd 0 sense_amp
+xcolumn3 vdd se_column 0 0 bl3 blb3 q3 vdd 0 column
 cq3 q3 0 5f
 * latch starts at 1, the complement of the 0 that it reads
-bhold_sa3 xsense3.state_b 0 I = (time > 0) ? 0 : 1e-3 * v(xsense3.state_b)
+bhold_sa3 xcolumn3.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * v(xcolumn3.xsense_state_b)
 
 vbl4 bl_source4 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split2})
 rbl4 bl_source4 bl4 2k
@@ -63,10 +65,10 @@ cbl4 bl4 0 {c_bl}
 vblb4 blb_source4 0 {vdd}
 rblb4 blb_source4 blb4 2k
 cblb4 blb4 0 {c_bl}
-xsense4 se_column bl4 blb4 q4 vdd 0 sense_amp
+xcolumn4 vdd se_column 0 0 bl4 blb4 q4 vdd 0 column
 cq4 q4 0 5f
 * latch starts at 1, the complement of the 0 that it reads
-bhold_sa4 xsense4.state_b 0 I = (time > 0) ? 0 : 1e-3 * v(xsense4.state_b)
+bhold_sa4 xcolumn4.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * v(xcolumn4.xsense_state_b)
 
 vbl5 bl_source5 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
 rbl5 bl_source5 bl5 2k
@@ -74,10 +76,10 @@ cbl5 bl5 0 {c_bl}
 vblb5 blb_source5 0 {vdd}
 rblb5 blb_source5 blb5 2k
 cblb5 blb5 0 {c_bl}
-xsense5 se_column bl5 blb5 q5 vdd 0 sense_amp
+xcolumn5 vdd se_column 0 0 bl5 blb5 q5 vdd 0 column
 cq5 q5 0 5f
 * latch starts at 1, the complement of the 0 that it reads
-bhold_sa5 xsense5.state_b 0 I = (time > 0) ? 0 : 1e-3 * v(xsense5.state_b)
+bhold_sa5 xcolumn5.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * v(xcolumn5.xsense_state_b)
 
 vbl6 bl_source6 0 {vdd}
 rbl6 bl_source6 bl6 2k
@@ -85,10 +87,10 @@ cbl6 bl6 0 {c_bl}
 vblb6 blb_source6 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
 rblb6 blb_source6 blb6 2k
 cblb6 blb6 0 {c_bl}
-xsense6 se_column bl6 blb6 q6 vdd 0 sense_amp
+xcolumn6 vdd se_column 0 0 bl6 blb6 q6 vdd 0 column
 cq6 q6 0 5f
 * latch starts at 0, the complement of the 1 that it reads
-bhold_sa6 xsense6.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense6.state_b) - v(vdd))
+bhold_sa6 xcolumn6.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xcolumn6.xsense_state_b) - v(vdd))
 
 vbl7 bl_source7 0 {vdd}
 rbl7 bl_source7 bl7 2k
@@ -96,10 +98,10 @@ cbl7 bl7 0 {c_bl}
 vblb7 blb_source7 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
 rblb7 blb_source7 blb7 2k
 cblb7 blb7 0 {c_bl}
-xsense7 se_column bl7 blb7 q7 vdd 0 sense_amp
+xcolumn7 vdd se_column 0 0 bl7 blb7 q7 vdd 0 column
 cq7 q7 0 5f
 * latch starts at 0, the complement of the 1 that it reads
-bhold_sa7 xsense7.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense7.state_b) - v(vdd))
+bhold_sa7 xcolumn7.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xcolumn7.xsense_state_b) - v(vdd))
 
 vbl8 bl_source8 0 {vdd}
 rbl8 bl_source8 bl8 2k
@@ -107,10 +109,10 @@ cbl8 bl8 0 {c_bl}
 vblb8 blb_source8 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
 rblb8 blb_source8 blb8 2k
 cblb8 blb8 0 {c_bl}
-xsense8 se_column bl8 blb8 q8 vdd 0 sense_amp
+xcolumn8 vdd se_column 0 0 bl8 blb8 q8 vdd 0 column
 cq8 q8 0 5f
 * latch starts at 0, the complement of the 1 that it reads
-bhold_sa8 xsense8.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense8.state_b) - v(vdd))
+bhold_sa8 xcolumn8.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xcolumn8.xsense_state_b) - v(vdd))
 
 vbl9 bl_source9 0 {vdd}
 rbl9 bl_source9 bl9 2k
@@ -118,10 +120,10 @@ cbl9 bl9 0 {c_bl}
 vblb9 blb_source9 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
 rblb9 blb_source9 blb9 2k
 cblb9 blb9 0 {c_bl}
-xsense9 se_column bl9 blb9 q9 vdd 0 sense_amp
+xcolumn9 vdd se_column 0 0 bl9 blb9 q9 vdd 0 column
 cq9 q9 0 5f
 * latch starts at 0, the complement of the 1 that it reads
-bhold_sa9 xsense9.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense9.state_b) - v(vdd))
+bhold_sa9 xcolumn9.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xcolumn9.xsense_state_b) - v(vdd))
 
 vbl10 bl_source10 0 {vdd}
 rbl10 bl_source10 bl10 2k
@@ -129,10 +131,10 @@ cbl10 bl10 0 {c_bl}
 vblb10 blb_source10 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
 rblb10 blb_source10 blb10 2k
 cblb10 blb10 0 {c_bl}
-xsense10 se_column bl10 blb10 q10 vdd 0 sense_amp
+xcolumn10 vdd se_column 0 0 bl10 blb10 q10 vdd 0 column
 cq10 q10 0 5f
 * latch starts at 0, the complement of the 1 that it reads
-bhold_sa10 xsense10.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense10.state_b) - v(vdd))
+bhold_sa10 xcolumn10.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xcolumn10.xsense_state_b) - v(vdd))
 
 vbl11 bl_source11 0 {vdd}
 rbl11 bl_source11 bl11 2k
@@ -140,10 +142,10 @@ cbl11 bl11 0 {c_bl}
 vblb11 blb_source11 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
 rblb11 blb_source11 blb11 2k
 cblb11 blb11 0 {c_bl}
-xsense11 se_column bl11 blb11 q11 vdd 0 sense_amp
+xcolumn11 vdd se_column 0 0 bl11 blb11 q11 vdd 0 column
 cq11 q11 0 5f
 * latch starts at 0, the complement of the 1 that it reads
-bhold_sa11 xsense11.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense11.state_b) - v(vdd))
+bhold_sa11 xcolumn11.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xcolumn11.xsense_state_b) - v(vdd))
 
 vbl12 bl_source12 0 {vdd}
 rbl12 bl_source12 bl12 2k
@@ -151,10 +153,10 @@ cbl12 bl12 0 {c_bl}
 vblb12 blb_source12 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
 rblb12 blb_source12 blb12 2k
 cblb12 blb12 0 {c_bl}
-xsense12 se_column bl12 blb12 q12 vdd 0 sense_amp
+xcolumn12 vdd se_column 0 0 bl12 blb12 q12 vdd 0 column
 cq12 q12 0 5f
 * latch starts at 0, the complement of the 1 that it reads
-bhold_sa12 xsense12.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense12.state_b) - v(vdd))
+bhold_sa12 xcolumn12.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xcolumn12.xsense_state_b) - v(vdd))
 
 vbl13 bl_source13 0 {vdd}
 rbl13 bl_source13 bl13 2k
@@ -162,10 +164,10 @@ cbl13 bl13 0 {c_bl}
 vblb13 blb_source13 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
 rblb13 blb_source13 blb13 2k
 cblb13 blb13 0 {c_bl}
-xsense13 se_column bl13 blb13 q13 vdd 0 sense_amp
+xcolumn13 vdd se_column 0 0 bl13 blb13 q13 vdd 0 column
 cq13 q13 0 5f
 * latch starts at 0, the complement of the 1 that it reads
-bhold_sa13 xsense13.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense13.state_b) - v(vdd))
+bhold_sa13 xcolumn13.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xcolumn13.xsense_state_b) - v(vdd))
 
 vbl14 bl_source14 0 {vdd}
 rbl14 bl_source14 bl14 2k
@@ -173,10 +175,10 @@ cbl14 bl14 0 {c_bl}
 vblb14 blb_source14 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
 rblb14 blb_source14 blb14 2k
 cblb14 blb14 0 {c_bl}
-xsense14 se_column bl14 blb14 q14 vdd 0 sense_amp
+xcolumn14 vdd se_column 0 0 bl14 blb14 q14 vdd 0 column
 cq14 q14 0 5f
 * latch starts at 0, the complement of the 1 that it reads
-bhold_sa14 xsense14.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense14.state_b) - v(vdd))
+bhold_sa14 xcolumn14.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xcolumn14.xsense_state_b) - v(vdd))
 
 vbl15 bl_source15 0 {vdd}
 rbl15 bl_source15 bl15 2k
@@ -184,10 +186,10 @@ cbl15 bl15 0 {c_bl}
 vblb15 blb_source15 0 PWL(0 {vdd} 2n {vdd} 3n {vdd-split3})
 rblb15 blb_source15 blb15 2k
 cblb15 blb15 0 {c_bl}
-xsense15 se_column bl15 blb15 q15 vdd 0 sense_amp
+xcolumn15 vdd se_column 0 0 bl15 blb15 q15 vdd 0 column
 cq15 q15 0 5f
 * latch starts at 0, the complement of the 1 that it reads
-bhold_sa15 xsense15.state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xsense15.state_b) - v(vdd))
+bhold_sa15 xcolumn15.xsense_state_b 0 I = (time > 0) ? 0 : 1e-3 * (v(xcolumn15.xsense_state_b) - v(vdd))
 
 .control
 save v(vdd) v(se) v(se_column) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)

@@ -74,13 +74,13 @@ proc array_lines {suffix} {
 # and the periphery copy leaves the array out
 proc macro_lines {suffix {supplies 0} {array 1}} {
     global rows columns bitlines
-    foreach block {decoder control precharge sense write} {
+    foreach block {decoder control column} {
         set vdd($block) [expr {$supplies ? "vdd_$block" : "vdd"}]
         set vss($block) [expr {$supplies ? "vss_$block" : "vss"}]
     }
     set ports "[bus a 4] [bus d $columns] [bus q $columns] en wle pre_n we se vdd vss"
     if {$supplies} {
-        append ports " vdd_decoder vss_decoder vdd_control vss_control vdd_precharge vdd_sense vss_sense vdd_write vss_write"
+        append ports " vdd_decoder vss_decoder vdd_control vss_control vdd_column vss_column"
     }
     set lines [list ".subckt macro$suffix $ports" ""]
     if {$array} {
@@ -93,11 +93,17 @@ proc macro_lines {suffix {supplies 0} {array 1}} {
         "xse_driver se se_column $vdd(control) $vss(control) ctrl_driver" \
         "xwe_driver we we_column $vdd(control) $vss(control) ctrl_driver" ""
 
+    # the schematic copy keeps the column's three blocks, since the drawn
+    # column's extraction replaces the cell column wherever it is listed
     lappend lines "* columns"
     for {set column 0} {$column < $columns} {incr column} {
-        lappend lines "xprecharge$column pre_n_column bl$column blb$column $vdd(precharge) precharge" \
-            "xsense$column se_column bl$column blb$column q$column $vdd(sense) $vss(sense) sense_amp" \
-            "xwrite$column we_column d$column bl$column blb$column $vdd(write) $vss(write) write_driver"
+        if {$suffix eq "_schematic"} {
+            lappend lines "xprecharge$column pre_n_column bl$column blb$column vdd precharge" \
+                "xsense$column se_column bl$column blb$column q$column vdd vss sense_amp" \
+                "xwrite$column we_column d$column bl$column blb$column vdd vss write_driver"
+        } else {
+            lappend lines "xcolumn$column pre_n_column se_column we_column d$column bl$column blb$column q$column $vdd(column) $vss(column) column"
+        }
     }
 
     if {$suffix eq "_schematic"} {
@@ -111,9 +117,12 @@ proc macro_lines {suffix {supplies 0} {array 1}} {
         }
     }
     lappend lines "" "* wordline enable: 70 um of metal2 at 0.15 fF/um down the decoder" [wire wle wle 10.5]
-    lappend lines "" "* column control lines: 45 um of metal2 at 0.18 fF/um" \
-        [wire pre_n pre_n_column 8.1] [wire se se_column 8.1] [wire we we_column 8.1] \
-        ".ends macro$suffix"
+    # the drawn columns hold the control lines along their row
+    if {$suffix eq "_schematic"} {
+        lappend lines "" "* column control lines: 45 um of metal2 at 0.18 fF/um" \
+            [wire pre_n pre_n_column 8.1] [wire se se_column 8.1] [wire we we_column 8.1]
+    }
+    lappend lines ".ends macro$suffix"
     return $lines
 }
 
