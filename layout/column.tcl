@@ -138,7 +138,7 @@ proc stub {x y direction net args} {
         lappend ends -$::half $::half
     }
     rect m1 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ends] [tcl::mathfunc::max {*}$ys]
-    if {$net in {pre_n se we d q} && $net ni $::labelled} {
+    if {$net in {pre_n se we} && $net ni $::labelled} {
         label $net c m1
         port make
         lappend ::labelled $net
@@ -246,6 +246,19 @@ group p $pfets_sense
 group n $nfets_latch
 group p $pfets_latch
 set bottom $y
+
+# d and q go up to metal3 landings for the assembly, d from the gate stub of
+# xdata_blb, where CR is free, and q from its contact at xout_p
+proc landing {net x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    label_port $net m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+set d_low [tcl::mathfunc::min {*}[dict get $points {LL d}]]
+rect m1 0 [expr {$d_low - 0.16}] 0.31 [expr {$d_low + 0.16}]
+contact CR d $d_low
+landing d 0.14 $d_low
+landing q -0.14 [tcl::mathfunc::min {*}[dict get $points {CL q}]]
 
 # bitlines enter at the top and reach equally far down
 set reach [expr {min([tcl::mathfunc::min {*}[dict get $points {R55 bl}]], [tcl::mathfunc::min {*}[dict get $points {L55 blb}]])}]

@@ -161,7 +161,9 @@ rect m1 $left [expr {$pfet_row + 0.105}] $right [expr {$height - $pfet_row - 0.1
 
 # ports
 set first [lindex $columns 0]
-label_port in m1 [expr {$first - 0.115}] [expr {$gap - 0.15}] [expr {$first + 0.115}] [expr {$gap + 0.15}]
+rect m1 [expr {$first - 0.13}] [expr {$gap - 0.16}] [expr {$first + 0.13}] [expr {$gap + 0.16}]
+via $first $gap
+label_port in m2 [expr {$first - 0.16}] [expr {$gap - 0.16}] [expr {$first + 0.16}] [expr {$gap + 0.16}]
 label_port out m2 $left [expr {$upper_gap - 0.16}] [expr {$left + 0.3}] [expr {$upper_gap + 0.16}]
 label_port vdd m1 $left [expr {$tap_high - 0.15}] [expr {$left + 0.6}] [expr {$tap_high + 0.15}]
 label_port vss m1 $left [expr {$tap_low - 0.15}] [expr {$left + 0.6}] [expr {$tap_low + 0.15}]

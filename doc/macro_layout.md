@@ -1,0 +1,189 @@
+# Macro layout
+
+The macro is assembled by `layout/macro.tcl` in Magic from the drawn blocks
+in `build/layout/` (the array, the column, the control driver and the
+decoder) and written to `build/layout/macro.gds` with its LEF abstract
+`build/layout/macro.lef`. The blocks are placed by abutment and joined by
+straight straps typed in the script, with a few dog-legs. Nothing is routed.
+Both files are built and never committed. The blocks' GDS files must be
+built first (`make layout periphery-layout` and the decoder's script), and
+the script is run from the project's root:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/macro.tcl
+
+If `build/layout/decoder.gds` is missing, the macro is assembled without the
+decoder, its straps and its pins.
+
+Every block is read with its generated devices flattened into it, and the
+device cells that are left are renamed after each block. A pfet of the
+column takes its n-well from the column, so a device cell read on its own
+would bring its diffusion back as substrate tap. Two blocks also give
+different devices the same cell name (nfet_1_0p15 in the column and the
+decoder, for example). Each block in `macro.gds` is the same as its own GDS
+on every layer.
+
+## Floor plan
+
+Coordinates are in um, with the origin at the lower left corner of the
+array's cells, as in the array's own drawing.
+
+The array lies at its own origin. The decoder stands on its left, with its
+right edge on the array's left edge (x = -15.7), its rows at the array's
+pitch and its predecoders below the rows, down to y = -66.0. The decoder's
+vss rails continue the array's on every row boundary.
+
+The sixteen columns form one row below the array, column c centred at
+x = 2.2 (c + 0.5) and the odd columns mirrored in x, like the array's
+columns. The top edge of the row is at y = -0.2, where each column's bl and
+blb meet the array's bitlines end to end. The control lines pre_n, we and se
+and the supply rails of the columns run across each column, so the row
+joins them by abutment.
+
+The three control drivers stand right of the columns, under the array's
+right row end. Each is turned a quarter clockwise, so its out port lies on
+its top edge, and each sits just below the control line it drives. The
+pre_n and se drivers share lane a (x = 35.8 to 42.7). The we driver lies in
+lane b (x = 42.8 to 49.7), because its line crosses lane a beside the pre_n
+driver. The supply buses run below the columns.
+
+No device lies below the array's left row end (15.7 um by 112 um) or below
+the decoder's predecoders (32.4 um by 48 um), and the decoder's input
+straps cross the second of these.
+
+## Area
+
+The outlines cover all layers, implants included, as the blocks lie in the
+macro.
+
+| block | count | outline (x, y) | size | area (um2) |
+|---|---|---|---|---|
+| array | 1 | -15.825 to 51.025, -0.325 to 91.525 | 66.85 by 91.85 | 6140.2 |
+| column | 16 | 2.2 (c + 0.5) +/- 1.23, -112.475 to -0.2 | 2.46 by 112.275 | 276.2 each |
+| row of columns | 1 | -0.13 to 35.33, -112.475 to -0.2 | 35.46 by 112.275 | 3981.3 |
+| control driver | 3 | pre_n 35.775 to 42.665, -25.835 to -2.075 | 6.89 by 23.76 | 163.7 each |
+| | | we 42.775 to 49.665, -35.235 to -11.475 | | |
+| | | se 35.775 to 42.665, -81.125 to -57.365 | | |
+| decoder | 1 | -48.095 to -15.575, -65.975 to 91.525 | 32.52 by 157.5 | 5121.9 |
+| macro | | -48.095 to 51.03, -114.4 to 91.525 | 99.125 by 205.925 | 20412 |
+
+The area per bit is 79.7 um2, against 24.0 um2 for the array alone. The
+LEF rounds the size to 99.13 by 205.93 um. The blocks' outlines cover 77 %
+of the macro, and the columns' height of 112.3 um sets most of what is left.
+
+## Pins
+
+Every pin is a labelled port on metal that reaches the outline, as the LEF
+places it. Positions are the pin's centre along its edge in the macro's
+coordinates. The bottom edge is at y = -114.4 and the right edge at
+x = 51.03. The LEF's ORIGIN of 48.1 114.4 puts its lower left corner at
+(-48.1, -114.4) in these coordinates.
+
+| pin | layer | edge | position | width |
+|---|---|---|---|---|
+| d0, d2 .. d14 | metal3 | bottom | x = 2.2 c + 1.8 | 0.3 |
+| d1, d3 .. d15 | metal3 | bottom | x = 2.2 c + 0.4 | 0.3 |
+| q0, q2 .. q14 | metal3 | bottom | x = 2.2 c + 0.96 | 0.3 |
+| q1, q3 .. q15 | metal3 | bottom | x = 2.2 c + 1.24 | 0.3 |
+| a0 | metal2 | bottom | x = -46.77 | 0.3 |
+| a1 | metal2 | bottom | x = -46.17 | 0.3 |
+| a2 | metal2 | bottom | x = -44.97 | 0.3 |
+| a3 | metal2 | bottom | x = -43.77 | 0.3 |
+| wle | metal2 | bottom | x = -40.77 | 0.3 |
+| en | metal2 | bottom | x = -38.37 | 0.3 |
+| vss | metal2 | bottom | x = -3.0 | 0.6 |
+| vdd | metal2 | bottom | x = -1.7 | 0.6 |
+| pre_n | metal2 | right | y = -6.28 | 0.32 |
+| we | metal2 | right | y = -15.68 | 0.32 |
+| se | metal2 | right | y = -61.57 | 0.32 |
+
+The pins follow the schematic's port order. q0 to q15 are outputs, vdd and
+vss are inout with the uses power and ground, and every other pin is an
+input. The LEF is written with Magic's `-hide` option, so each pin is given
+by its metal in the macro's own cell, and all other metal lies under
+obstructions that keep clear of the pins.
+
+## Straps
+
+The column gives d and q on metal3 landings and the control driver gives
+in on a metal2 landing (column layout and control driver layout, Ports).
+
+| strap | layer | from | to |
+|---|---|---|---|
+| wl of row r | metal3, 0.3 um | decoder output at x = -15.7, y = 5.7 (r + 0.5) + 1.0 (even r) or - 1.0 (odd r) | via2 on the array's wordline jumper at x = -1.02 |
+| fg of row r | metal3, 0.3 um | decoder output at y = 5.7 (r + 0.5) | via1 and via2 at x = 0 on the fg line, between the grounded dummy and blb0 |
+| pre_n and se lines | metal1 | right edge of column 15 (x = 35.2) | via1 over the driver's out, then metal2 down into the out port |
+| we line | metal1, then metal2 | metal1 to a via1 at x = 35.6, metal2 across lane a | the we driver's out |
+| pre_n, we and se pins | metal2 | the driver's in landing | right edge |
+| d of column c | metal3, 0.3 um | landing 32.3 um below the column's top, down the column's centre to 80 um below the top, then 0.7 um aside | bottom edge |
+| q of column c | metal3, 0.3 um | landing 0.14 um off the column's centre at xout_p | bottom edge |
+| a0 to a3, en, wle | metal2 | decoder's bottom edge | bottom edge |
+
+d runs down the centre of its column over the sense amplifier, so that both
+halves of the pair see it alike. It adds 0.23 fF to bl and 0.21 fF to blb
+of its column in the macro's extraction.
+
+The supplies are joined in metal as follows.
+
+| net | strap | layer |
+|---|---|---|
+| vss | each column's vss track (every even column boundary) up to a via1 on the array's bottom rail (y = 0) and down to the vss bus | metal2 |
+| vdd | each column's vdd track (every odd column boundary) down to the vdd bus | metal2 |
+| vdd | the columns' first n-well tap rail (y = -0.9) on to the array's vdd spines at x = -1.7 and x = 36.9, and on over both lanes | metal1 |
+| vdd | the array's left vdd spine continued down to the bottom edge, where it is the vdd pin | metal2, 0.6 um |
+| vdd, vss | a spine over each lane's vdd rail (x = 39.22 and 46.22) and upper vss rail (x = 42.34 and 49.34), with via stacks 10 um and 15 um below each driver's top, from the tap rail (vdd) or the array's bottom rail (vss) down to the buses | metal3, 0.6 um |
+| vss, vdd | buses below the columns at y = -113.1 (vss) and y = -114.1 (vdd), from the decoder's supply pins to lane b | metal1, 0.6 um |
+| vss, vdd | the decoder's supply pins down to the buses, and a stub from the vss bus to the bottom edge at x = -3.0, where it is the vss pin | metal2 |
+
+The decoder's own vss is also joined to the array's by the rails on every
+row boundary.
+
+## Checks
+
+The macro was checked with `signoff run --only drc,lvs,pex,lef` on a
+configuration of kind analog that named the cell macro with its layout, its
+LEF and its schematic. The schematic was `cells/macro.spice` and
+`cells/decoder.spice` without their estimated wire capacitors, with
+`cells/array.spice`, `row.spice`, `bitcell.spice`, `column.spice`,
+`precharge.spice`, `sense_amp.spice`, `write_driver.spice` and
+`ctrl_driver.spice` for the blocks. That configuration is not kept, because
+signoff passes a cell only with a binding row measured by a bench, and the
+macro's row (the access time from standby on the extracted macro at
+ss_cold) has no bench yet. Each check was also run alone, and the times are
+wall-clock times on two cores.
+
+| check | result | time |
+|---|---|---|
+| drc | no violation in Magic's full rules or the kit's KLayout deck | 10.8 s (about 5 s of it in KLayout) |
+| lvs | 2557 devices and 43 ports match | 8.4 s |
+| pex | 4706 fF of wiring (macro.wiring_fF) | 8.1 s |
+| lef | 43 pins, no metal outside a pin or obstruction, size 99.13 by 205.93 um | 1.2 s |
+| all four in one run | SIGNOFF PARTIAL, 4 passed | 16.0 s |
+
+Without the decoder, the same checks passed on a schematic without it:
+2345 devices and 37 ports match, and the outline is 66.86 by 205.93 um
+(13767 um2). The column and the control driver were checked again on their
+own after their landings were added, and both passed DRC, LVS and extraction.
+
+A layer-by-layer comparison in KLayout of each block in `macro.gds` with its
+own GDS found no difference, and a metal-only netlist of the macro, with no
+path through wells or substrate, puts every vdd label on one net and every
+vss label on another.
+
+Not run: no bench simulates the extracted macro, the antenna and density
+rules were not run, and no configuration for the macro is kept. The
+decoder's own checks belong to its drawing (decoder layout).
+
+## Extracted figures
+
+The figures are the sums of the wiring capacitors on each net of the
+capacitance-only extraction above. The control lines include the sixteen
+columns they cross.
+
+| net | wiring (fF) |
+|---|---|
+| pre_n line, driver to columns | 37.1 |
+| we line | 119.7 |
+| se line | 107.6 |
+| d of a column, pin to landing | 20.5 |
+| q of a column, pin to latch | 4.9 |
+| bl, blb of a column, array and column | 32.9 |
