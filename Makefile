@@ -4,20 +4,21 @@ rtl := rtl/sequencer.sv rtl/sequencer_cosim.sv
 generated := build/include
 
 netlists := cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice \
-	cells/macro_supplies.spice cells/macro_periphery.spice cells/macro_schematic.spice cells/decoder.spice
+	cells/macro_supplies.spice cells/macro_periphery.spice cells/macro_schematic.spice \
+	cells/ctrl_driver_schematic.spice cells/decoder.spice cells/decoder_schematic.spice
 states := $(generated)/state_macro_schematic.spice $(generated)/state_macro.spice \
 	$(generated)/state_access.spice $(generated)/state_array.spice $(generated)/state_row.spice \
-	$(generated)/state_row_cells.spice $(generated)/state_periphery.spice
+	$(generated)/state_row_cells.spice $(generated)/state_periphery.spice $(generated)/state_macro_whole.spice
 stimuli := $(foreach bench,macro march_ends power retention,$(generated)/stimulus_$(bench).spice)
-blocks_drawn := array column
+blocks_drawn := array column ctrl_driver decoder
 layouts := $(foreach block,$(blocks_drawn),build/layout/$(block).gds)
 extracted := build/extracted/array_ordered.spice
 magic := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists unit-tests test footer-sweep body-bias standby-devices macro clean crossings worst-pattern layout periphery-layout plots
+.PHONY: all netlists unit-tests test footer-sweep body-bias standby-devices macro clean crossings worst-pattern layout plots
 
-all: $(cosim_lib) netlists $(layouts) $(extracted)
+all: $(cosim_lib) netlists $(layouts) build/layout/macro.gds $(extracted)
 
 netlists: $(netlists) $(states) $(stimuli)
 
@@ -33,15 +34,15 @@ $(cosim_lib): $(rtl)
 
 # typed netlists
 cells/row.spice cells/array.spice cells/array_schematic.spice cells/macro.spice cells/macro_supplies.spice \
-		cells/macro_periphery.spice cells/macro_schematic.spice &: \
-		cells/gen/netlists.tcl cells/bitcell.spice
+		cells/macro_periphery.spice cells/macro_schematic.spice cells/ctrl_driver_schematic.spice &: \
+		cells/gen/netlists.tcl cells/bitcell.spice cells/ctrl_driver.spice
 	tclsh $<
-cells/decoder.spice: cells/gen/decoder.tcl
+cells/decoder.spice cells/decoder_schematic.spice &: cells/gen/decoder.tcl
 	tclsh $<
 
 # start states of the benches: the schematic macro, the macro on the
 # extracted array (latches set for word 0, or for word 10 in the access
-# bench), the array alone and one row, with and without its column latches,
+# bench), the macro extracted whole, the array alone and one row, with and without its column latches,
 # and the column latches of the periphery alone
 $(generated)/state_macro_schematic.spice: scripts/cellstate.tcl
 	tclsh $< 16 xmacro.xarray.xr hierarchical $@ xmacro 0
@@ -49,6 +50,8 @@ $(generated)/state_macro.spice: scripts/cellstate.tcl
 	tclsh $< 16 xmacro.xarray.xr flat $@ xmacro 0
 $(generated)/state_access.spice: scripts/cellstate.tcl
 	tclsh $< 16 xmacro.xarray.xr flat $@ xmacro 10
+$(generated)/state_macro_whole.spice: scripts/cellstate.tcl
+	tclsh $< 16 xmacro.xarray_xr whole $@ xmacro 10
 $(generated)/state_array.spice: scripts/cellstate.tcl
 	tclsh $< 16 xarray.xr flat $@
 $(generated)/state_row.spice: scripts/cellstate.tcl
@@ -71,22 +74,30 @@ unit-tests: netlists
 	tclsh tests/run.tcl
 
 # the sign-off of every configuration, then the open items
+# The macro's configuration leaves cores idle in its last long runs, so the
+# drawn blocks' configurations run beside it on two cores, one after
+# another; each one's report is printed whole once all have finished.
+big := signoff/cahrel.toml
+small := $(filter-out $(big),$(configurations))
+reports := build/reports
 test: all unit-tests
-	status=0; for configuration in $(configurations); do \
-		signoff run $$configuration || status=1; done; \
+	rm -rf $(reports); mkdir -p $(reports); \
+	signoff run $(big) > $(reports)/cahrel.log 2>&1 & big_run=$$!; \
+	status=0; for configuration in $(small); do \
+		signoff run -j 2 $$configuration > $(reports)/$$(basename $$configuration .toml).log 2>&1 || status=1; done; \
+	wait $$big_run || status=1; \
+	for configuration in $(configurations); do cat $(reports)/$$(basename $$configuration .toml).log; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the drawn blocks, into build/layout; make layout draws them all again
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	$(magic) $<
 layout:
-	for block in $(blocks_drawn); do $(magic) layout/$$block.tcl || exit 1; done
+	for block in $(blocks_drawn) macro; do $(magic) layout/$$block.tcl || exit 1; done
 
-# first cut of the control driver, outside CI until its configuration has
-# its row
-periphery-layout:
-	$(magic) layout/column.tcl
-	$(magic) layout/ctrl_driver.tcl
+# the macro from the drawn blocks, with its LEF
+build/layout/macro.gds build/layout/macro.lef &: layout/macro.tcl layout/draw.tcl $(layouts)
+	$(magic) layout/macro.tcl
 
 # the extracted array in the schematic's device order, which the macro benches
 # simulate (signoff/cahrel.toml names it); couplings under 0.1 fF go to vss,

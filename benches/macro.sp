@@ -4,6 +4,8 @@
 .include ../build/include/stimulus_macro.spice
 .include ../build/include/state_macro_schematic.spice
 .include ../cells/array_schematic.spice
+.include ../cells/decoder_schematic.spice
+.include ../cells/ctrl_driver_schematic.spice
 .include ../cells/macro_schematic.spice
 
 .param vdd=1.8 inv=0 wire=1 first=0

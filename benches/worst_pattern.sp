@@ -4,6 +4,8 @@
 .include ../build/include/stimulus_retention.spice
 .include ../build/include/state_row.spice
 .include ../cells/array_schematic.spice
+.include ../cells/decoder_schematic.spice
+.include ../cells/ctrl_driver_schematic.spice
 
 .param vdd=1.8 inv=0 start=0 wire=1 scale=3
 

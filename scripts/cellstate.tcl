@@ -9,7 +9,8 @@
 # macro instance (top for sense amplifiers at the top level) starts at the
 # complement of the word that is read first; ROWS may then be 0 for a deck
 # without an array. NAMING flat also means drawn columns, whose extracted
-# latches are xcolumnC.xsense_state.
+# latches are xcolumnC.xsense_state, and whole a macro extracted as one
+# cell, whose nodes are all flat (xarray_xr2_xc4_q, xcolumnC_xsense_state).
 #
 # Each node of a cell gets a behavioural current source that, in the
 # operating point alone (time 0), ties it to the supply node vdd through
@@ -24,12 +25,12 @@
 # point.
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/cellstate.tcl ROWS PREFIX hierarchical|flat STATE_FILE ?MACRO WORD?"
+    puts stderr "usage: tclsh scripts/cellstate.tcl ROWS PREFIX hierarchical|flat|whole STATE_FILE ?MACRO WORD?"
     exit 2
 }
 
 proc node {prefix naming row column name} {
-    set separator [expr {$naming eq "flat" ? "_" : "."}]
+    set separator [expr {$naming eq "hierarchical" ? "." : "_"}]
     return "$prefix$row${separator}xc$column$separator$name"
 }
 
@@ -56,15 +57,16 @@ proc cell_lines {rows prefix naming} {
 }
 
 # a schematic macro holds sense amplifiers xsenseC, a drawn one the extracted
-# columns xcolumnC with the latch flattened into them
+# columns xcolumnC with the latch flattened into them, and a whole extracted
+# macro flattens the columns too
 proc latch_lines {macro word naming} {
     set lines {}
     for {set column 0} {$column < 16} {incr column} {
         set bit [expr {($word + $column) % 2}]
-        if {$naming eq "flat"} {
-            set latch xcolumn$column.xsense_
-        } else {
-            set latch xsense$column.
+        switch $naming {
+            hierarchical { set latch xsense$column. }
+            flat { set latch xcolumn$column.xsense_ }
+            whole { set latch xcolumn${column}_xsense_ }
         }
         if {$macro ne "top"} {
             set latch $macro.$latch
@@ -88,8 +90,8 @@ if {[info exists argv0] && [file tail $argv0] eq "cellstate.tcl"} {
         puts stderr "cellstate: PREFIX is a lower-case node name"
         exit 2
     }
-    if {$naming ni {hierarchical flat}} {
-        puts stderr "cellstate: NAMING is hierarchical or flat, not '$naming'"
+    if {$naming ni {hierarchical flat whole}} {
+        puts stderr "cellstate: NAMING is hierarchical, flat or whole, not '$naming'"
         exit 2
     }
     set lines [cell_lines $rows $prefix $naming]

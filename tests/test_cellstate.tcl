@@ -31,6 +31,12 @@ set text [read_text $states]
 check cellstate_flat_latch [string match "*\nbhold_xmacro_xcolumn1_xsense_state xmacro.xcolumn1.xsense_state 0 I = ({1-abs(0-inv)}) *" $text] $output
 check cellstate_flat_latch_count [expr {[regexp -all -line {^bhold_xmacro_xcolumn\d+_xsense_state(_b)? } $text] == 32}]
 
+# a macro extracted whole
+lassign [run tclsh scripts/cellstate.tcl 16 xmacro.xarray_xr whole $states xmacro 3] code output
+set text [read_text $states]
+check cellstate_whole_cell [string match "*\nbhold_xmacro_xarray_xr2_xc4_q xmacro.xarray_xr2_xc4_q 0 *" $text] $output
+check cellstate_whole_latch [string match "*\nbhold_xmacro_xcolumn1_xsense_state xmacro.xcolumn1_xsense_state 0 I = ({1-abs(0-inv)}) *" $text] $output
+
 # latches alone, for a deck without an array
 lassign [run tclsh scripts/cellstate.tcl 0 xr hierarchical $states xperiphery 10] code output
 set text [read_text $states]

@@ -11,13 +11,13 @@ vhost vdd_host 0 {vdd}
 aclock [clk] clock_source
 .model clock_source d_source(input_file="$ROOT/build/include/clock_retention.txt")
 
-xdecoder a0 a1 a2 a3 en wle wl0 wl_idle1 wl_idle2 wl_idle3 wl_idle4 wl_idle5 wl_idle6 wl_idle7 wl_idle8 wl_idle9 wl_idle10 wl_idle11 wl_idle12 wl_idle13 wl_idle14 wl_idle15 fg0 fg_idle1 fg_idle2 fg_idle3 fg_idle4 fg_idle5 fg_idle6 fg_idle7 fg_idle8 fg_idle9 fg_idle10 fg_idle11 fg_idle12 fg_idle13 fg_idle14 fg_idle15 vdd vss decoder
+xdecoder a0 a1 a2 a3 en wle wl0 wl_idle1 wl_idle2 wl_idle3 wl_idle4 wl_idle5 wl_idle6 wl_idle7 wl_idle8 wl_idle9 wl_idle10 wl_idle11 wl_idle12 wl_idle13 wl_idle14 wl_idle15 fg0 fg_idle1 fg_idle2 fg_idle3 fg_idle4 fg_idle5 fg_idle6 fg_idle7 fg_idle8 fg_idle9 fg_idle10 fg_idle11 fg_idle12 fg_idle13 fg_idle14 fg_idle15 vdd vss decoder_schematic
 xr0 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 fg0 vdd vss row_schematic
 
 * columns and their control lines
-xpre_n_driver pre_n pre_n_column vdd vss ctrl_driver
-xse_driver se se_column vdd vss ctrl_driver
-xwe_driver we we_column vdd vss ctrl_driver
+xpre_n_driver pre_n pre_n_column vdd vss ctrl_driver_schematic
+xse_driver se se_column vdd vss ctrl_driver_schematic
+xwe_driver we we_column vdd vss ctrl_driver_schematic
 xprecharge0 pre_n_column bl0 blb0 vdd precharge
 xsense0 se_column bl0 blb0 q0 vdd vss sense_amp
 xwrite0 we_column d0 bl0 blb0 vdd vss write_driver

@@ -2,8 +2,8 @@
 # types cells/row.spice, cells/array.spice, cells/macro.spice, its copies
 # cells/macro_supplies.spice with the periphery on supplies of its own and
 # cells/macro_periphery.spice without the array, and the schematic copies
-# cells/array_schematic.spice and cells/macro_schematic.spice; run from the
-# project root
+# cells/array_schematic.spice, cells/ctrl_driver_schematic.spice and
+# cells/macro_schematic.spice; run from the project root
 
 set columns 16
 set rows 16
@@ -86,12 +86,13 @@ proc macro_lines {suffix {supplies 0} {array 1}} {
     if {$array} {
         lappend lines "xarray $bitlines [bus wl $rows] [bus fg $rows] vdd vss array[expr {$suffix eq "_schematic" ? $suffix : ""}]"
     }
-    lappend lines "xdecoder [bus a 4] en wle [bus wl $rows] [bus fg $rows] $vdd(decoder) $vss(decoder) decoder" ""
+    set copy [expr {$suffix eq "_schematic" ? $suffix : ""}]
+    lappend lines "xdecoder [bus a 4] en wle [bus wl $rows] [bus fg $rows] $vdd(decoder) $vss(decoder) decoder$copy" ""
 
     lappend lines "* column control lines" \
-        "xpre_n_driver pre_n pre_n_column $vdd(control) $vss(control) ctrl_driver" \
-        "xse_driver se se_column $vdd(control) $vss(control) ctrl_driver" \
-        "xwe_driver we we_column $vdd(control) $vss(control) ctrl_driver" ""
+        "xpre_n_driver pre_n pre_n_column $vdd(control) $vss(control) ctrl_driver$copy" \
+        "xse_driver se se_column $vdd(control) $vss(control) ctrl_driver$copy" \
+        "xwe_driver we we_column $vdd(control) $vss(control) ctrl_driver$copy" ""
 
     # the schematic copy keeps the column's three blocks, since the drawn
     # column's extraction replaces the cell column wherever it is listed
@@ -106,6 +107,9 @@ proc macro_lines {suffix {supplies 0} {array 1}} {
         }
     }
 
+    # Every block of the other copies is drawn and extracted, and the straps
+    # between them are in the macro's own extraction alone, so only the
+    # schematic copy carries wire loads
     if {$suffix eq "_schematic"} {
         lappend lines "" "* bitlines: 92 um of metal2, 21.2 fF in the extracted array"
         for {set column 0} {$column < $columns} {incr column} {
@@ -115,10 +119,7 @@ proc macro_lines {suffix {supplies 0} {array 1}} {
         for {set row 0} {$row < $rows} {incr row} {
             lappend lines [wire wl$row wl$row 24.5] [wire fg$row fg$row 12.5]
         }
-    }
-    lappend lines "" "* wordline enable: 70 um of metal2 at 0.15 fF/um down the decoder" [wire wle wle 10.5]
-    # the drawn columns hold the control lines along their row
-    if {$suffix eq "_schematic"} {
+        lappend lines "" "* wordline enable: 70 um of metal2 at 0.15 fF/um down the decoder" [wire wle wle 10.5]
         lappend lines "" "* column control lines: 45 um of metal2 at 0.18 fF/um" \
             [wire pre_n pre_n_column 8.1] [wire se se_column 8.1] [wire we we_column 8.1]
     }
@@ -143,9 +144,19 @@ write_netlist cells/array_schematic.spice [list \
     "* the array as drawn, under names of its own, with estimated wire loads" $made \
     "* from cells/bitcell.spice" {*}$cell "" {*}[row_lines _schematic 1] "" {*}[array_lines _schematic]]
 
-write_netlist cells/macro.spice [list "* cahrel top level on the drawn array: instances and estimated wire loads" \
+# the control driver's schematic copy, for the same reason
+set driver {}
+foreach line [read_lines cells/ctrl_driver.spice] {
+    regsub {^\.subckt ctrl_driver } $line {.subckt ctrl_driver_schematic } line
+    regsub {^\.ends ctrl_driver$} $line {.ends ctrl_driver_schematic} line
+    lappend driver $line
+}
+write_netlist cells/ctrl_driver_schematic.spice [list \
+    "* the control driver under a name of its own" $made "* from cells/ctrl_driver.spice" {*}$driver]
+
+write_netlist cells/macro.spice [list "* cahrel top level as drawn: instances of the drawn blocks" \
     $made {*}[macro_lines ""]]
-write_netlist cells/macro_supplies.spice [list "* cahrel top level on the drawn array, each periphery block on supplies of its own" \
+write_netlist cells/macro_supplies.spice [list "* cahrel top level as drawn, each periphery block on supplies of its own" \
     $made {*}[macro_lines _supplies 1]]
 write_netlist cells/macro_periphery.spice [list "* cahrel top level without its array, for the periphery's own runs" \
     $made {*}[macro_lines _periphery 0 0]]
