@@ -65,17 +65,18 @@ set nfets_sense {
     xin_bl 2 0.3 {bl R55} {tail b CL} {drain_bl m RL}
     xin_blb 2 0.3 {blb L55} {drain_blb m LL} {tail b CR}
     dummy_middle 2 0.3 {vss vss} {vss m vss} {vss b vss}
+    xtail_a 1 0.2 {se rail L55 R55} {tail m CL CR} {vss b vss}
+    xtail_b 1 0.2 {se rail L55 R55 CL CR} {vss b vss} {tail m CL CR}
+    dummy_lower 2 0.3 {vss vss} {vss m vss} {vss b vss}
     xn_set 2 0.3 {reset_n L55} {drain_bl b RL} {set_n m R55}
     xn_reset 2 0.3 {set_n R55} {reset_n m L55} {drain_blb b LL}
     dummy_bottom 2 0.3 {vss vss} {vss m vss} {vss b vss}
-    xtail_a 1 0.2 {se rail CL} {vss b vss} {tail m CL CR}
-    xtail_b 1 0.2 {se rail CL CR} {vss b vss} {tail m CR}
 }
 set pfets_sense {
-    xrst_bl 0.42 0.15 {se CR} {vdd b vdd} {drain_bl m RL}
-    xrst_blb 0.42 0.15 {se CL} {drain_blb m LL} {vdd m vdd}
-    xrst_set 0.42 0.15 {se CR} {vdd b vdd} {set_n m R55}
-    xrst_reset 0.42 0.15 {se CL CR} {reset_n m L55} {vdd m vdd}
+    xrst_bl 0.42 0.15 {se rail CR} {vdd b vdd} {drain_bl m RL}
+    xrst_blb 0.42 0.15 {se rail CL} {drain_blb m LL} {vdd m vdd}
+    xrst_set 0.42 0.15 {se rail CR} {vdd b vdd} {set_n m R55}
+    xrst_reset 0.42 0.15 {se rail CL CR} {reset_n m L55} {vdd m vdd}
     xp_set 1 0.15 {reset_n L55} {vdd b vdd} {set_n m R55}
     xp_reset 1 0.15 {set_n R55} {reset_n m L55} {vdd m vdd}
     xinv_set_p 2 0.28 {set_n R55} {vdd b vdd} {set m RL}
@@ -85,19 +86,19 @@ set nfets_latch {
     xinv_set_n 0.42 0.15 {set_n R55} {vss m vss} {set m RL}
     xinv_reset_n 0.42 0.15 {reset_n L55} {reset m LL} {vss b vss}
     xnor_set_n1 1 0.18 {set RL} {vss m vss} {state_b m R55}
+    xnor_reset_n1 1 0.18 {reset LL} {state m L55} {vss b vss}
     xnor_set_n2a 0.42 0.18 {state L55} {set_feedback m CL} {state_b m R55}
     xnor_set_n2b 0.42 0.18 {state L55} {vss m vss} {set_feedback b CL}
-    xnor_reset_n1 1 0.18 {reset LL} {state m L55} {vss b vss}
     xnor_reset_n2a 0.42 0.18 {state_b R55} {state m L55} {reset_feedback m CR}
     xnor_reset_n2b 0.42 0.18 {state_b R55} {vss m vss} {reset_feedback m CR}
     xout_n 1 0.18 {state_b R55} {vss m vss} {q b CL}
 }
 set pfets_latch {
-    xnor_set_p1 2 0.15 {set RL} {set_stack b CR} {vdd m vdd}
-    xnor_set_p2 2 0.28 {state L55} {set_stack b CR} {state_b m R55}
-    xnor_reset_p1 2 0.15 {reset LL} {reset_stack b CR} {vdd m vdd}
-    xnor_reset_p2 2 0.28 {state_b R55} {state m L55} {reset_stack b CR}
     xout_p 2 0.28 {state_b R55} {q b CL} {vdd m vdd}
+    xnor_set_p2 2 0.28 {state L55} {set_stack b CR} {state_b m R55}
+    xnor_reset_p2 2 0.28 {state_b R55} {state m L55} {reset_stack b CL}
+    xnor_set_p1 2 0.15 {set RL} {set_stack b CR} {vdd m vdd}
+    xnor_reset_p1 2 0.15 {reset LL} {reset_stack b CL} {vdd m vdd}
 }
 
 set half [expr {$width / 2}]
@@ -117,22 +118,26 @@ proc contact {track net y} {
     return $x
 }
 
-# an m1 stub from a terminal at x to its track or rail. Contacts on more than
-# one track are staggered 0.46 um apart, about y or away from it in the
+# an m1 stub from a terminal at x to its tracks or rail. Contacts on both
+# centre tracks are staggered 0.46 um apart, about y or away from it in the
 # given direction, because side by side their via1 pads would touch.
 proc stub {x y direction net args} {
     mcon $x $y
     set tracks [lsearch -all -inline -not $args rail]
-    set spread [expr {0.46 * ([llength $tracks] - 1)}]
+    set centre [llength [lsearch -all -inline -regexp $tracks {^C[LR]$}]]
+    set spread [expr {0.46 * max($centre - 1, 0)}]
     set first [expr {$direction == 0 ? $y - $spread / 2 : $y}]
     set step [expr {$direction < 0 ? -0.46 : 0.46}]
     set ends [list [expr {$x - 0.115}] [expr {$x + 0.115}]]
     set ys [list [expr {$y - 0.16}] [expr {$y + 0.16}]]
     foreach track $tracks {
-        set target [contact $track $net $first]
+        set at [expr {$track in {CL CR} ? $first : $y}]
+        set target [contact $track $net $at]
         lappend ends [expr {$target - 0.13}] [expr {$target + 0.13}]
-        lappend ys [expr {$first - 0.16}] [expr {$first + 0.16}]
-        set first [expr {$first + $step}]
+        lappend ys [expr {$at - 0.16}] [expr {$at + 0.16}]
+        if {$track in {CL CR}} {
+            set first [expr {$first + $step}]
+        }
     }
     if {"rail" in $args} {
         lappend ends -$::half $::half
@@ -179,7 +184,7 @@ proc band {kind name w l gate left right} {
     set half_w [expr {$w / 2.0}]
     set gate_pad [expr {$half_w + ($kind eq "n" ? 0.275 : 0.32)}]
     set poly_end [expr {$half_w + ($kind eq "n" ? 0.44 : 0.485)}]
-    set tall [expr {0.46 * ([llength [lsearch -all -inline -not [lrange $gate 1 end] rail]] - 1)}]
+    set tall [expr {0.46 * ([llength [lsearch -all -inline -regexp [lrange $gate 1 end] {^C[LR]$}]] > 1)}]
     set extents [list [expr {$sign * $poly_end}] [expr {-$sign * ($half_w + 0.13)}] \
         [expr {$sign * ($gate_pad + 0.16 + $tall)}]]
 
@@ -264,6 +269,15 @@ landing q -0.14 [tcl::mathfunc::min {*}[dict get $points {CL q}]]
 set reach [expr {min([tcl::mathfunc::min {*}[dict get $points {R55 bl}]], [tcl::mathfunc::min {*}[dict get $points {L55 blb}]])}]
 foreach key {{R55 bl} {L55 blb}} {
     dict lappend points $key -0.16 $reach
+}
+
+# the two halves of the amplifier take equal lengths of their tracks, so
+# that each net of a pair sees the same neighbours
+foreach {key mirror} {{RL drain_bl} {LL drain_blb} {R55 set_n} {L55 reset_n} {CL tail} {CR tail} {CL se} {CR se} {R55 se} {L55 se}} {
+    set ys [concat [dict get $points $key] [dict get $points $mirror]]
+    set span [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    dict lappend points $key {*}$span
+    dict lappend points $mirror {*}$span
 }
 
 # track segments, one a net, kept apart on each track

@@ -220,8 +220,8 @@ dict for {name origin} $drivers {
 
 # data lanes in metal3. d keeps to the centre of its column over the sense
 # amplifier, so that both halves of the pair see it alike, and steps aside
-# 80 um down, below the amplifier's pfets.
-set step [expr {$column_top - 80.0}]
+# 82 um down, below the amplifier's pfets.
+set step [expr {$column_top - 82.0}]
 for {set column 0} {$column < $columns} {incr column} {
     set centre [expr {($column + 0.5) * $width}]
     set side [expr {$column % 2 ? -1 : 1}]

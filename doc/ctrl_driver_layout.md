@@ -35,7 +35,7 @@ column. The output stage runs right to left, so out ends at the left edge.
 
 | port | layer | place |
 |---|---|---|
-| in | metal1 | gate column at x = 4.08 um, y = 1.51 um |
+| in | metal2 | landing over the gate column at x = 4.08 um, y = 1.51 um |
 | out | metal2 | 0.32 um track at y = 4.73 um, leaving at the left edge (x = 0) |
 | vdd | metal1 | middle rail over the n-well tap, y = 3.12 um |
 | vss | metal1 | rails over the substrate taps at y = 0 and y = 6.24 um |
@@ -53,14 +53,36 @@ tap, well inside the 15 um of the latch-up rules (LU.2, LU.3).
 
 ## Checks
 
-The drawing was checked with `signoff run` on a configuration of kind analog
-that named the cell with its layout and `cells/ctrl_driver.spice`: DRC in
-Magic and KLayout, LVS (19 devices and 4 ports) and the capacitance-only
-extraction passed (SIGNOFF PASS, area 163.7 um2 over all layers). That
-configuration is not kept, because signoff passes a cell only with a
-binding row measured by a bench, and the driver's row (its edge into
-sixteen extracted columns at ss_cold) waits for the extracted column. The
-macro's benches still simulate the schematic driver (pending list).
+`signoff/ctrl_driver.toml` judges the drawing against
+`cells/ctrl_driver.spice`: DRC in Magic and KLayout, LVS (19 devices and 4
+ports), the capacitance-only extraction, and one row on the driver alone.
+Its bench (`benches/ctrl_driver_edge.sp`) drives the three extracted
+drivers from standard cells into sixteen extracted columns, as in the
+macro, and takes each line from the driver's input at 50 % to 10 % and
+90 % of its swing at the columns. The row holds the slowest line and edge
+to one 2.5 ns clock at ss_cold, since the sequencer's next phase needs the
+line settled. `signoff sim signoff/ctrl_driver.toml edge --corner ss_cold`
+at commit 5d11038 gave:
+
+| line | 10 to 90 % rise | 90 to 10 % fall |
+|---|---|---|
+| pre_n_column | 0.176 ns | 0.049 ns |
+| se_column | 0.574 ns | 0.098 ns |
+| we_column | 0.565 ns | 0.113 ns |
+| settled (row figure), slowest | 1.033 ns | |
+
+The rising edges are slow because the output stage's eight pull-up fingers
+are 0.3 um long, which keeps their standby current low while out is low.
+The schematic driver into its 150 fF estimate rose in 383 ps at ss_cold
+(block bench), and the sixteen drawn columns load se and we more. The
+benches of the sense amplifier alone (offset and block) drive se from a
+standard cell with an edge of about 0.1 ns, so they do not see this edge;
+the access, march_ends and model benches do.
+
+The macro's access, march_ends, standby and model benches simulate the
+extracted driver, and the macro, power and retention benches a schematic
+copy under the name ctrl_driver_schematic (`cells/ctrl_driver_schematic.spice`,
+typed by `cells/gen/netlists.tcl`).
 
 ## Extracted capacitance
 

@@ -163,7 +163,7 @@ capacitance-only extraction of the drawing (see Checks), which keeps the
 schematic's net names. Junction and gate capacitance are in the device
 models and are not counted here.
 
-| net | extracted wiring (fF) | schematic estimate | main couplings (fF) |
+| net | extracted wiring (fF) | first schematic estimate | main couplings (fF) |
 |---|---|---|---|
 | wl0 | 2.92 | driver sized for 32 access gates and 24.5 fF of wordline wire in the array | wle_bus 1.28, vss 1.10, fg0 0.27, sel0b 0.24 |
 | wl15 | 2.92 | as wl0 | wle_bus 1.28, vss 1.10, fg15 0.27, sel15b 0.24 |
@@ -184,13 +184,14 @@ models and are not counted here.
 The wordline and fg figures are the decoder's share only and add to the
 array's 24.5 fF and 12.5 fF (Array layout, Extracted figures).
 
-The predecode lines carry 1.9 to 2.6 times the schematic's estimate, which
-took 70 um of metal2 at 0.15 fF/um. Each line runs 59 to 97 um from its nor
+The predecode lines carry 1.9 to 2.6 times the first schematic estimate,
+which took 70 um of metal2 at 0.15 fF/um. Each line runs 59 to 97 um from its nor
 to the last row it feeds, and its net also holds a metal3 strap of 17 to
 26 um from the nor, the nor's own strips and four metal1 tracks to the nand
-gates. The schematic's estimate is therefore low by 9 to 17 fF a line.
+gates. That estimate was low by 9 to 17 fF a line, and the schematic copy
+now takes 28 fF (see Checks).
 
-wle_bus has no wire estimate in the schematic. Half of its 83.9 fF is to
+wle_bus had no wire estimate in the schematic. Half of its 83.9 fF is to
 vss, from its 145 um metal2 line and from the sources, plates and taps of
 the sixteen pass devices, and a quarter is to the wordlines beside those
 plates. The n-well junctions are not in the
@@ -199,18 +200,31 @@ from the kit's n-well diode, and the vdd_gated wells 474 um2, about 44 fF.
 
 ## Checks
 
-The script was run as `magic -dnull -noconsole -rcfile
-$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/decoder.tcl`.
-The drawing was then checked with `signoff run --only drc,lvs,pex` on a
-configuration of kind analog that named the cell with its layout and with a
-copy of `cells/decoder.spice` without the eight predecode wire capacitors
-(cw_low0 to cw_high3), which are estimates and not drawn devices. DRC in
-Magic and KLayout, LVS (212 devices, 101 nets and 40 ports, circuits match
-uniquely) and the capacitance-only extraction passed, with an area of
-5121.9 um2 over all layers. That configuration is not kept, because signoff
-passes a cell only with a binding row measured by a bench, and the
-decoder's row (wle to wl into the extracted array's wordline at ss_cold)
-needs a bench on the extracted decoder that is not written yet.
+`signoff/decoder.toml` judges the drawing against `cells/decoder.spice`:
+DRC in Magic and KLayout, LVS (212 devices, 101 nets and 40 ports), the
+capacitance-only extraction, and one row on the decoder alone. Its bench
+(`benches/decoder_wordline.sp`) drives the extracted decoder from standard
+cells into the extracted array (also listed there, with its own checks),
+with every cell tied to its pattern and the bitlines at vdd, and reads word
+10 from standby: en, then wle one 2.5 ns clock later. The row holds wle to
+the wordline at 50 % to the 0.6 ns of the macro's budget at ss_cold.
+`signoff sim signoff/decoder.toml wordline --corner ss_cold` at commit
+5d11038 gave:
 
-Not run: any simulation of the extracted decoder, a DRC of the decoder
-abutted to the array, and the macro's assembly and LEF.
+| figure | extracted decoder into the drawn array | schematic decoder into estimated loads (block bench) |
+|---|---|---|
+| wle to wl | 0.528 ns | 0.448 ns |
+| en to fg | 1.652 ns | 1.279 ns |
+| largest level on the neighbouring wordlines | 10.3 mV | |
+
+The extra time follows the drawn wires above, mostly wle_bus (84 fF, none
+in the schematic) and the predecode lines (20 to 28 fF against 10.5 fF).
+
+`cells/decoder.spice` holds the devices alone, as drawn. The macro, power
+and retention benches simulate the schematic copy decoder_schematic
+(`cells/decoder_schematic.spice`, typed by `cells/gen/decoder.tcl`), whose
+estimated loads are now the drawn figures: 28 fF on each predecode line and
+84 fF on wle_bus.
+
+Not run: a DRC of the decoder abutted to the array as a pair alone. The
+macro's DRC covers that abutment (macro layout note).
