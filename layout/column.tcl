@@ -20,24 +20,35 @@ cellname create column
 load column
 units microns
 
-# vertical tracks: layer, x of the line, x of the contact, contact. The
-# supply vias sit on the cell edge and coincide with the mirrored
-# neighbour's, because any via1 between the bitline and the edge would come
-# closer than 0.17 um to the neighbour's.
+# vertical tracks: layer, x of the line, x of the contact, contact, and
+# the line the track is drawn on. The supply vias sit on the cell edge and
+# coincide with the mirrored neighbour's, because any via1 between the
+# bitline and the edge would come closer than 0.17 um to the neighbour's.
+# CLo and CRo are CL and CR with the via moved out by 0.1 um, so that both
+# centre tracks can be reached at one height where L55 or R55 has no via.
 set tracks {
-    vss {m2 -1.1 -0.82 -1.1 via1}
-    L55 {m2 -0.68 -0.42 -0.55 via1}
-    LL {li -0.785 -0.615 -0.7 mcon}
-    CL {m2 -0.28 -0.14 -0.15 via1}
-    CR {m2 0.14 0.28 0.15 via1}
-    RL {li 0.615 0.785 0.7 mcon}
-    R55 {m2 0.42 0.68 0.55 via1}
-    vdd {m2 0.82 1.1 1.1 via1}
+    vss {m2 -1.1 -0.82 -1.1 via1 vss}
+    L55 {m2 -0.68 -0.42 -0.55 via1 L55}
+    LL {li -0.785 -0.615 -0.7 mcon LL}
+    CL {m2 -0.28 -0.14 -0.15 via1 CL}
+    CLo {m2 -0.28 -0.14 -0.25 via1 CL}
+    C0 {m2 -0.07 0.07 0 via1 C0}
+    CR {m2 0.14 0.28 0.15 via1 CR}
+    CRo {m2 0.14 0.28 0.25 via1 CR}
+    RL {li 0.615 0.785 0.7 mcon RL}
+    R55 {m2 0.42 0.68 0.55 via1 R55}
+    vdd {m2 0.82 1.1 1.1 via1 vdd}
 }
 
-# devices from the top: name, w, l, the gate as net and tracks (rail for a
-# full-width line), and the left and right terminals as net, level (m beside
-# the channel, b below it) and tracks
+# latch nets take a 0.14 um line on L55 and R55, clear of the supply
+# spines, state and state_b on its inner edge
+set narrow {set_n 0 reset_n 0 state 0.06 state_b 0.06}
+
+# single devices from the top: name, w, l, the gate as net and tracks (rail
+# for a full-width line), and the left and right terminals as net, level (m
+# beside the channel, b below it) and tracks. The vss stubs in the sense
+# amplifier are drawn on across RL, because they all cross LL, and drain_bl
+# would otherwise see less of vss than drain_blb.
 set pfets_precharge {
     xpu_blb 0.42 0.15 {pre_n rail CL} {blb m L55} {vdd m vdd}
     xpu_bl 0.42 0.15 {pre_n CL} {vdd m vdd} {bl b R55}
@@ -61,44 +72,55 @@ set nfets_write {
     xdata_blb 1 0.15 {d LL} {mid_blb m CL} {vss b vss}
 }
 set nfets_sense {
-    dummy_top 2 0.3 {vss vss} {vss m vss} {vss b vss}
-    xin_bl 2 0.3 {bl R55} {tail b CL} {drain_bl m RL}
-    xin_blb 2 0.3 {blb L55} {drain_blb m LL} {tail b CR}
-    dummy_middle 2 0.3 {vss vss} {vss m vss} {vss b vss}
-    xtail_a 1 0.2 {se rail L55 R55} {tail m CL CR} {vss b vss}
-    xtail_b 1 0.2 {se rail L55 R55 CL CR} {vss b vss} {tail m CL CR}
-    dummy_lower 2 0.3 {vss vss} {vss m vss} {vss b vss}
+    dummy_top 2 0.3 {vss vss} {vss m vss to:0.83} {vss b vss to:0.83}
+    xin_bl 2 0.3 {bl R55} {tail b C0} {drain_bl m RL}
+    xin_blb 2 0.3 {blb L55} {drain_blb m LL} {tail b C0}
+    dummy_middle 2 0.3 {vss vss} {vss m vss to:0.83} {vss b vss to:0.83}
+    xtail_a 1 0.2 {se rail L55 R55} {tail m C0} {vss b vss to:0.83}
+    xtail_b 1 0.2 {se L55 R55 C0} {vss b vss to:0.83} {tail m C0}
+    dummy_lower 2 0.3 {vss vss} {vss m vss to:0.83} {vss b vss to:0.83}
     xn_set 2 0.3 {reset_n L55} {drain_bl b RL} {set_n m R55}
     xn_reset 2 0.3 {set_n R55} {reset_n m L55} {drain_blb b LL}
-    dummy_bottom 2 0.3 {vss vss} {vss m vss} {vss b vss}
+    dummy_bottom 2 0.3 {vss vss} {vss m vss to:0.83} {vss b vss to:0.83}
 }
+
+# bands of one or two devices: name, w, l, x of the centre, turned by a
+# half turn (gate contact at the bottom), gate, left and right terminals,
+# and an optional drop in um. A level may also be u (below the diffusion,
+# for a wide device too) or a height in um. A terminal written - is shared
+# with the neighbouring device. A track written =LL or =RL is joined by the
+# li over the device's own contact, join meets the other device's stub of
+# the same net, and to:x draws the stub on to x. The vdd line of the first
+# band reaches over both drain contacts.
 set pfets_sense {
-    xrst_bl 0.42 0.15 {se rail CR} {vdd b vdd} {drain_bl m RL}
-    xrst_blb 0.42 0.15 {se rail CL} {drain_blb m LL} {vdd m vdd}
-    xrst_set 0.42 0.15 {se rail CR} {vdd b vdd} {set_n m R55}
-    xrst_reset 0.42 0.15 {se rail CL CR} {reset_n m L55} {vdd m vdd}
-    xp_set 1 0.15 {reset_n L55} {vdd b vdd} {set_n m R55}
-    xp_reset 1 0.15 {set_n R55} {reset_n m L55} {vdd m vdd}
-    xinv_set_p 2 0.28 {set_n R55} {vdd b vdd} {set m RL}
-    xinv_reset_p 2 0.28 {reset_n L55} {reset m LL} {vdd m vdd}
+    {{xrst_blb 0.42 0.15 -0.5 1 {se C0} {drain_blb 0 =LL} {vdd 0 vdd to:-0.83}}
+     {xrst_bl 0.42 0.15 0.5 1 {se C0} {vdd 0 vdd} {drain_bl 0 =RL}}}
+    {{xrst_reset 0.42 0.15 -0.5 0 {se C0} {reset_n 0 L55} {vdd b vdd}}
+     {xrst_set 0.42 0.15 0.5 0 {se C0} {vdd b vdd} {set_n 0 R55}}}
+    {{xp_reset 1 0.15 -0.5 0 {set_n R55} {reset_n 0.22 L55} {vdd -0.25 vdd}}
+     {xp_set 1 0.15 0.5 1 {reset_n L55} {vdd -0.25 vdd} {set_n 0.22 R55}}}
+    {{xinv_reset_p 2 0.28 -0.285 0 {reset_n L55} {reset 0.5 CL} {vdd -0.5 vdd}}
+     {xinv_set_p 2 0.28 0.285 0 {set_n R55} - {set 0.04 CR}}}
 }
 set nfets_latch {
-    xinv_set_n 0.42 0.15 {set_n R55} {vss m vss} {set m RL}
-    xinv_reset_n 0.42 0.15 {reset_n L55} {reset m LL} {vss b vss}
-    xnor_set_n1 1 0.18 {set RL} {vss m vss} {state_b m R55}
-    xnor_reset_n1 1 0.18 {reset LL} {state m L55} {vss b vss}
-    xnor_set_n2a 0.42 0.18 {state L55} {set_feedback m CL} {state_b m R55}
-    xnor_set_n2b 0.42 0.18 {state L55} {vss m vss} {set_feedback b CL}
-    xnor_reset_n2a 0.42 0.18 {state_b R55} {state m L55} {reset_feedback m CR}
-    xnor_reset_n2b 0.42 0.18 {state_b R55} {vss m vss} {reset_feedback m CR}
-    xout_n 1 0.18 {state_b R55} {vss m vss} {q b CL}
+    {{xinv_reset_n 0.42 0.15 -0.5 0 {reset_n L55} {vss b vss} {reset 0 CLo}}
+     {xinv_set_n 0.42 0.15 0.5 0 {set_n R55} {set 0 CRo} {vss b vss}}}
+    {{xnor_reset_n1 1 0.18 -0.515 0 {reset CLo} {vss 0.22 vss} {state 0.22 R55}}
+     {xnor_set_n1 1 0.18 0.515 0 {set CRo} {state_b -0.25 L55} {vss u vss}}}
+    {{xnor_set_n2b 0.42 0.18 -0.515 0 {state R55} {vss 0 vss} {set_feedback 0 join}}
+     {xnor_set_n2a 0.42 0.18 0.515 0 {state R55} {set_feedback 0 join} {state_b u L55}}}
+    {{xnor_reset_n2b 0.42 0.18 -0.515 0 {state_b L55} {vss 0 vss} {reset_feedback 0 join}}
+     {xnor_reset_n2a 0.42 0.18 0.515 0 {state_b L55} {reset_feedback 0 join} {state u R55}}}
 }
 set pfets_latch {
-    xout_p 2 0.28 {state_b R55} {q b CL} {vdd m vdd}
-    xnor_set_p2 2 0.28 {state L55} {set_stack b CR} {state_b m R55}
-    xnor_reset_p2 2 0.28 {state_b R55} {state m L55} {reset_stack b CL}
-    xnor_set_p1 2 0.15 {set RL} {set_stack b CR} {vdd m vdd}
-    xnor_reset_p1 2 0.15 {reset LL} {reset_stack b CL} {vdd m vdd}
+    {{xnor_reset_p1 2 0.15 -0.5 0 {reset CL} {reset_stack 0 =LL} {vdd 0 vdd}}
+     {xnor_set_p1 2 0.15 0.5 0 {set CR} {vdd 0 vdd} {set_stack 0 =RL} -0.46}}
+    {{xnor_set_p2 2 0.28 0 0 {state R55} {state_b m L55} {set_stack m RL}}}
+    {{xnor_reset_p2 2 0.28 0 0 {state_b L55} {reset_stack m LL} {state m R55}}}
+    {{xout_p 2 0.28 0 0 {state_b L55} {q m CL} {vdd m vdd}}}
+}
+set nfets_output {
+    {{xout_n 1 0.18 0 0 {state_b L55} {q m CL} {vss b vss}}}
 }
 
 set half [expr {$width / 2}]
@@ -107,14 +129,14 @@ set labelled {}
 
 # a contact on a track, noted for the track's segment of that net
 proc contact {track net y} {
-    lassign [dict get $::tracks $track] layer x0 x1 x kind
+    lassign [dict get $::tracks $track] layer x0 x1 x kind line
     if {$kind eq "via1"} {
         via $x $y
         rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     } else {
         mcon $x $y
     }
-    dict lappend ::points [list $track $net] $y
+    dict lappend ::points [list $line $net] $y
     return $x
 }
 
@@ -124,18 +146,27 @@ proc contact {track net y} {
 proc stub {x y direction net args} {
     mcon $x $y
     set tracks [lsearch -all -inline -not $args rail]
-    set centre [llength [lsearch -all -inline -regexp $tracks {^C[LR]$}]]
+    set centre [llength [lsearch -all -inline -regexp $tracks {^C[LR]o?$}]]
     set spread [expr {0.46 * max($centre - 1, 0)}]
     set first [expr {$direction == 0 ? $y - $spread / 2 : $y}]
     set step [expr {$direction < 0 ? -0.46 : 0.46}]
     set ends [list [expr {$x - 0.115}] [expr {$x + 0.115}]]
     set ys [list [expr {$y - 0.16}] [expr {$y + 0.16}]]
     foreach track $tracks {
-        set at [expr {$track in {CL CR} ? $first : $y}]
+        if {$track eq "join"} {
+            lappend ends 0
+            continue
+        }
+        if {[string match to:* $track]} {
+            lappend ends [string range $track 3 end]
+            continue
+        }
+        set staggered [regexp {^C[LR]o?$} $track]
+        set at [expr {$staggered ? $first : $y}]
         set target [contact $track $net $at]
         lappend ends [expr {$target - 0.13}] [expr {$target + 0.13}]
         lappend ys [expr {$at - 0.16}] [expr {$at + 0.16}]
-        if {$track in {CL CR}} {
+        if {$staggered} {
             set first [expr {$first + $step}]
         }
     }
@@ -173,48 +204,92 @@ proc tap {kind} {
     dict set ::last_tap $kind $y
 }
 
-# a flipped device has its gate contact at the bottom
+# single devices turned by a half turn, gate contact at the bottom
 set flipped {xtail_a xtail_b}
 
-# place a device 0.25 below y, wire it, and move y below it
-proc band {kind name w l gate left right} {
-    set generator sky130_fd_pr__[dict get {n nfet_01v8 p pfet_01v8} $kind]
-    set cell [sized $generator $w $l]
-    set sign [expr {$name in $::flipped ? -1 : 1}]
-    set half_w [expr {$w / 2.0}]
-    set gate_pad [expr {$half_w + ($kind eq "n" ? 0.275 : 0.32)}]
-    set poly_end [expr {$half_w + ($kind eq "n" ? 0.44 : 0.485)}]
-    set tall [expr {0.46 * ([llength [lsearch -all -inline -regexp [lrange $gate 1 end] {^C[LR]$}]] > 1)}]
-    set extents [list [expr {$sign * $poly_end}] [expr {-$sign * ($half_w + 0.13)}] \
-        [expr {$sign * ($gate_pad + 0.16 + $tall)}]]
+proc singles {devices} {
+    set bands {}
+    foreach {name w l gate left right} $devices {
+        lappend bands [list [list $name $w $l 0 [expr {$name in $::flipped}] $gate $left $right]]
+    }
+    return $bands
+}
 
-    # a wide device takes both terminal levels beside its channel; a narrow
-    # one, or one with a staggered stub, reaches the lower level through li
-    # drawn on past its diffusion
-    set inside [expr {$w >= 0.84 && $tall == 0 && [llength $left] == 3 && [llength $right] == 3}]
+# the height of a terminal above the device's centre. A wide device takes
+# both levels beside its channel; a narrow one, or one with a staggered
+# stub, reaches the lower level through li drawn on past its diffusion.
+proc level {name inside sign half_w} {
+    if {[string is double -strict $name]} {
+        return $name
+    }
+    if {$name eq "u"} {
+        return [expr {-$sign * ($half_w + 0.3)}]
+    }
     if {$inside} {
-        set levels [list m [expr {$sign * 0.22}] b [expr {-$sign * 0.25}]]
-    } else {
-        set levels [list m 0 b [expr {-$sign * ($half_w + 0.3)}]]
-        foreach terminal [list $left $right] {
-            if {[lindex $terminal 1] eq "b"} {
-                lappend extents [expr {-$sign * ($half_w + 0.46)}]
+        return [dict get [list m [expr {$sign * 0.22}] b [expr {-$sign * 0.25}]] $name]
+    }
+    return [dict get [list m 0 b [expr {-$sign * ($half_w + 0.3)}]] $name]
+}
+
+# place a band of devices 0.25 below y, wire it, and move y below it
+proc band {kind devices} {
+    set generator sky130_fd_pr__[dict get {n nfet_01v8 p pfet_01v8} $kind]
+    set extents {}
+    set shapes {}
+    foreach device $devices {
+        lassign $device name w l x flip gate left right dy
+        if {$dy eq ""} {
+            set dy 0
+        }
+        set sign [expr {$flip ? -1 : 1}]
+        set half_w [expr {$w / 2.0}]
+        set gate_pad [expr {$half_w + ($kind eq "n" ? 0.275 : 0.32)}]
+        set poly_end [expr {$half_w + ($kind eq "n" ? 0.44 : 0.485)}]
+        set tall [expr {0.46 * ([llength [lsearch -all -inline -regexp [lrange $gate 1 end] {^C[LR]o?$}]] > 1)}]
+        set reach [list [expr {$sign * $poly_end}] [expr {-$sign * ($half_w + 0.13)}] \
+            [expr {$sign * ($gate_pad + 0.16 + $tall)}]]
+        set terminals [lsearch -all -inline -not [list $left $right] -]
+        set inside [expr {$w >= 0.84 && $tall == 0}]
+        foreach terminal $terminals {
+            if {[llength [lsearch -all -inline -not $terminal to:*]] != 3} {
+                set inside 0
             }
         }
+        foreach terminal $terminals {
+            set y [level [lindex $terminal 1] $inside $sign $half_w]
+            lappend reach [expr {$y + 0.16}] [expr {$y - 0.16}]
+            if {[lindex $terminal 1] eq "u" || (!$inside && [lindex $terminal 1] eq "b")} {
+                lappend reach [expr {-$sign * ($half_w + 0.46)}]
+            }
+        }
+        foreach extent $reach {
+            lappend extents [expr {$extent + $dy}]
+        }
+        lappend shapes [list $name $w $l $x $sign $half_w $gate_pad $inside $gate $left $right $dy]
     }
     set origin [expr {$::y - 0.25 - [tcl::mathfunc::max {*}$extents]}]
-    box values 0 $origin 0 $origin
-    getcell $cell [expr {$sign > 0 ? 0 : 180}] child 0 0
 
-    set c [expr {$l / 2.0 + 0.145}]
-    stub 0 [expr {$origin + $sign * $gate_pad}] $sign {*}$gate
-    foreach terminal [list $left $right] x [list -$c $c] {
-        set track [lassign $terminal net level]
-        set y [expr {$origin + [dict get $levels $level]}]
-        if {!$inside && $level eq "b"} {
-            rect li [expr {$x - 0.085}] [expr {$y - $sign * 0.1}] [expr {$x + 0.085}] [expr {$origin - $sign * ($half_w - 0.1)}]
+    foreach shape $shapes {
+        lassign $shape name w l x sign half_w gate_pad inside gate left right dy
+        set centre [expr {$origin + $dy}]
+        set cell [sized $generator $w $l]
+        box values $x $centre $x $centre
+        getcell $cell [expr {$sign > 0 ? 0 : 180}] child 0 0
+        set c [expr {$l / 2.0 + 0.145}]
+        stub $x [expr {$centre + $sign * $gate_pad}] $sign {*}$gate
+        foreach terminal [list $left $right] at [list [expr {$x - $c}] [expr {$x + $c}]] {
+            if {$terminal eq "-"} continue
+            set track [lassign $terminal net level]
+            set y [expr {$centre + [level $level $inside $sign $half_w]}]
+            if {[string index $track 0] eq "="} {
+                dict lappend ::points [list [string range $track 1 end] $net] $y
+                continue
+            }
+            if {$level eq "u" || (!$inside && $level eq "b")} {
+                rect li [expr {$at - 0.085}] [expr {$y - $sign * 0.1}] [expr {$at + 0.085}] [expr {$centre - $sign * ($half_w - 0.1)}]
+            }
+            stub $at $y 0 $net {*}$track
         }
-        stub $x $y 0 $net {*}$track
     }
     set ::y [expr {$origin + [tcl::mathfunc::min {*}$extents]}]
     if {$::y < [dict get $::last_tap $kind] - 24} {
@@ -222,17 +297,21 @@ proc band {kind name w l gate left right} {
     }
 }
 
-# devices of one kind between taps, the pfets in a full-width n-well; a
-# group that follows one of its own kind shares that one's last tap
-proc group {kind devices} {
+# bands of one kind between taps, the pfets in a full-width n-well; a
+# group that follows one of its own kind shares that one's last tap. A
+# group in the latch takes its tap below its bands instead, so that the
+# latch nets do not run past it.
+proc group {kind bands {taps first}} {
     set well_top $::y
-    if {$::y < [dict get $::last_tap $kind] - 1.5} {
+    if {$taps eq "last"} {
+        dict set ::last_tap $kind $::y
+    } elseif {$::y < [dict get $::last_tap $kind] - 1.5} {
         tap $kind
     }
-    foreach {name w l gate left right} $devices {
-        band $kind $name $w $l $gate $left $right
+    foreach devices $bands {
+        band $kind $devices
     }
-    if {$::y < [dict get $::last_tap $kind] - 12} {
+    if {$taps eq "last" || $::y < [dict get $::last_tap $kind] - 12} {
         tap $kind
     }
     set ::y [expr {$::y - 0.2}]
@@ -244,16 +323,17 @@ proc group {kind devices} {
 
 set y -0.2
 set last_tap {n 1e9 p 1e9}
-group p $pfets_precharge
-group n $nfets_write
-group n $nfets_sense
+group p [singles $pfets_precharge]
+group n [singles $nfets_write]
+group n [singles $nfets_sense]
 group p $pfets_sense
 group n $nfets_latch
-group p $pfets_latch
+group p $pfets_latch last
+group n $nfets_output last
 set bottom $y
 
 # d and q go up to metal3 landings for the assembly, d from the gate stub of
-# xdata_blb, where CR is free, and q from its contact at xout_p
+# xdata_blb, where CR is free, and q from its contact at xout_n
 proc landing {net x y} {
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
@@ -273,35 +353,57 @@ foreach key {{R55 bl} {L55 blb}} {
 
 # the two halves of the amplifier take equal lengths of their tracks, so
 # that each net of a pair sees the same neighbours
-foreach {key mirror} {{RL drain_bl} {LL drain_blb} {R55 set_n} {L55 reset_n} {CL tail} {CR tail} {CL se} {CR se} {R55 se} {L55 se}} {
+foreach {key mirror} {{RL drain_bl} {LL drain_blb} {R55 set_n} {L55 reset_n} {R55 se} {L55 se}} {
     set ys [concat [dict get $points $key] [dict get $points $mirror]]
     set span [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
     dict lappend points $key {*}$span
     dict lappend points $mirror {*}$span
 }
 
-# track segments, one a net, kept apart on each track
-foreach track [dict keys $tracks] {
-    lassign [dict get $tracks $track] layer x0 x1 x kind
-    set pad [expr {$kind eq "via1" ? 0.16 : 0.085}]
-    set spans {}
-    dict for {key ys} $points {
-        lassign $key name net
-        if {$name ne $track} continue
-        lappend spans [list [expr {[tcl::mathfunc::min {*}$ys] - $pad}] [expr {[tcl::mathfunc::max {*}$ys] + $pad}] $net]
-    }
-    if {$track in {vdd vss}} {
-        set spans [list [list $bottom 0 $track]]
-    }
-    set spans [lsort -real -index 0 $spans]
+# track segments, one a net, kept apart on each line. C0 lies too close
+# to CL and CR to share a height with either.
+set spans [dict create]
+dict for {key ys} $points {
+    lassign $key line net
+    set pad [expr {[lindex [dict get $tracks $line] 4] eq "via1" ? 0.16 : 0.085}]
+    dict lappend spans $line [list [expr {[tcl::mathfunc::min {*}$ys] - $pad}] [expr {[tcl::mathfunc::max {*}$ys] + $pad}] $net]
+}
+foreach line {vss vdd} {
+    dict set spans $line [list [list $bottom 0 $line]]
+}
+dict for {line own} $spans {
+    lassign [dict get $tracks $line] layer x0 x1
+    set gap [expr {$layer eq "li" ? 0.17 : 0.14}]
     set floor -1e9
-    foreach span $spans {
+    foreach span [lsort -real -index 0 $own] {
         lassign $span y0 y1 net
-        if {$y0 < $floor + ($layer eq "li" ? 0.17 : 0.14)} {
-            error "$net meets another net on $track at $y0"
+        if {$y0 < $floor + $gap} {
+            error "$net meets another net on $line at $y0"
         }
-        rect $layer $x0 $y0 $x1 $y1
         set floor $y1
+    }
+    if {$line eq "C0"} {
+        foreach other {CL CR} {
+            if {![dict exists $spans $other]} continue
+            foreach span $own {
+                lassign $span y0 y1 net
+                foreach near [dict get $spans $other] {
+                    lassign $near n0 n1
+                    if {$y0 < $n1 + $gap && $n0 < $y1 + $gap} {
+                        error "$net on C0 meets [lindex $near 2] on $other at $y0"
+                    }
+                }
+            }
+        }
+    }
+    foreach span $own {
+        lassign $span y0 y1 net
+        if {[dict exists $narrow $net] && $line in {L55 R55}} {
+            set middle [expr {($x0 + $x1) / 2 - [dict get $narrow $net] * ($x0 < 0 ? -1 : 1)}]
+            rect $layer [expr {$middle - 0.07}] $y0 [expr {$middle + 0.07}] $y1
+        } else {
+            rect $layer $x0 $y0 $x1 $y1
+        }
     }
 }
 foreach name {bl blb} x {0.55 -0.55} {

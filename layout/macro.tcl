@@ -13,11 +13,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # as a cell of its own its diffusion would come back as substrate tap. The
 # device cells left behind are renamed after each block, because two blocks
 # may give different devices the same name.
-set blocks {array column ctrl_driver}
-if {[file exists $output/decoder.gds]} {
-    lappend blocks decoder
-}
-set decoder [expr {"decoder" in $blocks}]
+set blocks {array column ctrl_driver decoder}
 foreach pattern {*fet_* *pull_* access footer} {
     gds flatglob $pattern
 }
@@ -71,12 +67,10 @@ set driver_vss [expr {2 * $driver_vdd}]
 
 lassign [port_box array vdd] x0 - x1
 set spine_vdd [expr {($x0 + $x1) / 2}]
-if {$decoder} {
-    set decoder_bounds [bounds decoder]
-    foreach name {a0 a1 a2 a3 en wle vdd vss} {
-        lassign [port_box decoder $name] x0 y0 x1 y1
-        set decoder_pin($name) [list [expr {$x0 - $end_width}] $y0 [expr {$x1 - $end_width}] $y1]
-    }
+set decoder_bounds [bounds decoder]
+foreach name {a0 a1 a2 a3 en wle vdd vss} {
+    lassign [port_box decoder $name] x0 y0 x1 y1
+    set decoder_pin($name) [list [expr {$x0 - $end_width}] $y0 [expr {$x1 - $end_width}] $y1]
 }
 
 cellname create macro
@@ -132,9 +126,7 @@ dict for {name origin} $drivers {
 # outline before the pins are drawn out to it
 set right [lindex [bounds array] 2]
 set bottom [expr {$column_bottom - 1.925}]
-if {$decoder} {
-    set bottom [expr {min($bottom, [lindex $decoder_bounds 1])}]
-}
+set bottom [expr {min($bottom, [lindex $decoder_bounds 1])}]
 load macro
 
 # control lines: pre_n and se reach a via over their driver's out in
@@ -161,12 +153,8 @@ set vss_y [expr {$column_bottom - 0.625}]
 set vdd_y [expr {$bottom + 0.3}]
 set pin_vss [expr {$spine_vdd - 1.3}]
 set lane_ends [list [expr {$lane_b + $driver_vdd}] [expr {$lane_b + $driver_vss}]]
-set bus_vss [expr {$pin_vss - 0.3}]
-set bus_vdd [expr {$spine_vdd - 0.3}]
-if {$decoder} {
-    set bus_vss [lindex $decoder_pin(vss) 0]
-    set bus_vdd [lindex $decoder_pin(vdd) 0]
-}
+set bus_vss [lindex $decoder_pin(vss) 0]
+set bus_vdd [lindex $decoder_pin(vdd) 0]
 rect m1 $bus_vss [expr {$vss_y - 0.3}] [expr {[lindex $lane_ends 1] + 0.3}] [expr {$vss_y + 0.3}]
 rect m1 $bus_vdd [expr {$vdd_y - 0.3}] [expr {[lindex $lane_ends 0] + 0.3}] [expr {$vdd_y + 0.3}]
 
@@ -239,34 +227,32 @@ for {set column 0} {$column < $columns} {incr column} {
 
 # decoder outputs across the array's left row end: wl down to the jumper,
 # fg down to its metal1 line between the dummy and blb0
-if {$decoder} {
-    instance decoder decoder 0 -$end_width 0
-    for {set row 0} {$row < $rows} {incr row} {
-        set centre [expr {($row + 0.5) * $height}]
-        set y [expr {$centre + ($row % 2 ? -1.0 : 1.0)}]
-        rect m3 -$end_width [expr {$y - 0.15}] -1.02 [expr {$y + 0.15}]
-        rect via2 -1.16 [expr {$y - 0.14}] -0.88 [expr {$y + 0.14}]
-        rect m3 -1.185 [expr {$y - 0.165}] -0.855 [expr {$y + 0.165}]
-        set y $centre
-        via 0 $y
-        rect m2 -0.14 [expr {$y - 0.185}] 0.14 [expr {$y + 0.185}]
-        rect via2 -0.14 [expr {$y - 0.14}] 0.14 [expr {$y + 0.14}]
-        rect m3 -$end_width [expr {$y - 0.15}] 0 [expr {$y + 0.15}]
-        rect m3 -0.165 [expr {$y - 0.165}] 0.165 [expr {$y + 0.165}]
-    }
+instance decoder decoder 0 -$end_width 0
+for {set row 0} {$row < $rows} {incr row} {
+    set centre [expr {($row + 0.5) * $height}]
+    set y [expr {$centre + ($row % 2 ? -1.0 : 1.0)}]
+    rect m3 -$end_width [expr {$y - 0.15}] -1.02 [expr {$y + 0.15}]
+    rect via2 -1.16 [expr {$y - 0.14}] -0.88 [expr {$y + 0.14}]
+    rect m3 -1.185 [expr {$y - 0.165}] -0.855 [expr {$y + 0.165}]
+    set y $centre
+    via 0 $y
+    rect m2 -0.14 [expr {$y - 0.185}] 0.14 [expr {$y + 0.185}]
+    rect via2 -0.14 [expr {$y - 0.14}] 0.14 [expr {$y + 0.14}]
+    rect m3 -$end_width [expr {$y - 0.15}] 0 [expr {$y + 0.15}]
+    rect m3 -0.165 [expr {$y - 0.165}] 0.165 [expr {$y + 0.165}]
+}
 
-    # decoder supplies down to the buses, its inputs down to the bottom edge
-    foreach name {vdd vss} y [list $vdd_y $vss_y] {
-        lassign $decoder_pin($name) x0 y0 x1
-        set x [expr {($x0 + $x1) / 2}]
-        rect m2 $x0 [expr {$y - 0.16}] $x1 $y0
-        via $x $y
-    }
-    foreach name {a0 a1 a2 a3 en wle} {
-        lassign $decoder_pin($name) x0 y0 x1
-        rect m2 $x0 $bottom $x1 $y0
-        pin $name m2 $x0 $bottom $x1 [expr {$bottom + 0.3}] input
-    }
+# decoder supplies down to the buses, its inputs down to the bottom edge
+foreach name {vdd vss} y [list $vdd_y $vss_y] {
+    lassign $decoder_pin($name) x0 y0 x1
+    set x [expr {($x0 + $x1) / 2}]
+    rect m2 $x0 [expr {$y - 0.16}] $x1 $y0
+    via $x $y
+}
+foreach name {a0 a1 a2 a3 en wle} {
+    lassign $decoder_pin($name) x0 y0 x1
+    rect m2 $x0 $bottom $x1 $y0
+    pin $name m2 $x0 $bottom $x1 [expr {$bottom + 0.3}] input
 }
 
 # control pins, supply pins

@@ -175,11 +175,18 @@ analysis, and the array keeps its 5.7 um row pitch.
 The project needs the machine's sign-off command, `signoff`, besides
 ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout,
 the sky130A kit under `$PDK_ROOT` and OpenROAD-flow-scripts under
-`$FLOW_HOME`. `signoff run signoff/cahrel.toml` judges every row
-of the locked limits at every corner, and `signoff run signoff/array.toml`
-judges the drawn array. The last line of each is the verdict. Only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list.
+`$FLOW_HOME`. The last line of each `signoff run` is its verdict. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list.
+
+| configuration | kind | judges |
+|---|---|---|
+| `signoff/cahrel.toml` | models | every row of the locked limits at every corner, on the extracted leaf blocks (array, decoder, column, control driver) or on their schematic copies where the specification sets a row on the schematic |
+| `signoff/array.toml` | analog | the drawn array: DRC, LVS, extraction and its leakage ratio |
+| `signoff/column.toml` | analog | the drawn column: DRC, LVS, extraction and its sense amplifier's offset, mean and three sigma over 20 seeds at every corner |
+| `signoff/decoder.toml` | analog | the drawn decoder: DRC, LVS, extraction and wle to wordline into the drawn array at ss_cold |
+| `signoff/ctrl_driver.toml` | analog | the drawn control driver: DRC, LVS, extraction and its three lines settled at sixteen drawn columns at ss_cold |
+| `signoff/macro.toml` | analog | the whole drawn macro: DRC, LVS, extraction, the LEF check, the access time from standby at ss_cold on its extraction, and a planted strap fault |
 
 Two commands do all the set-up on a fresh machine:
 
@@ -197,8 +204,7 @@ These targets run outside CI, and their results are kept in `doc/`:
 | `make worst-pattern` | the gated-ground paper's worst threshold pattern at 3 sigma and beyond on one row | `doc/worst_pattern.md` |
 | `make standby-devices` | every periphery device off in standby with the supply across it, with its current at ff_hot and tt, from an operating point of each block | `doc/standby.md` |
 | `make body-bias` | one standby row in a p-well isolated by deep n-well against the p-well's reverse bias, with its switches, drivers and idle timer, beside today's row at ff_hot and tt | `doc/body_bias.md` |
-| `make layout` | draws `build/layout/array.gds` again | `doc/layout.md` |
-| `make periphery-layout` | draws the first cuts of the column and the control driver into `build/layout` | `doc/column_layout.md`, `doc/ctrl_driver_layout.md` |
+| `make layout` | draws every block and the macro with its LEF into `build/layout` again | `doc/layout.md`, `doc/column_layout.md`, `doc/decoder_layout.md`, `doc/ctrl_driver_layout.md`, `doc/macro_layout.md` |
 | `make plots` | the datasheet's plots from their own runs (needs Debian's gnuplot-nox) | `doc/plots/` |
 
 ## Macro ports
@@ -254,23 +260,28 @@ must hold rst_n low from the start of the run.
 | bitcell | `cells/bitcell.spice` | pull-down 0.64/0.15, access 0.42/0.15, pull-up 0.42/0.5 um |
 | row | `cells/row.spice` | 16 cells on one vg, footer 24/0.15 um |
 | array | `cells/array.spice` | 16 rows, drawn by `layout/array.tcl` |
-| decoder | `cells/decoder.spice` | NOR predecode with 6 um pfets and fg inverters of 1.5/5 um on a supply cut by a 24/0.3 um header, row NANDs of 1/0.2 um, a 6/20 um wle bus passed to the selected wordline by a 4/1 um pass gate |
+| decoder | `cells/decoder.spice`, drawn by `layout/decoder.tcl` | NOR predecode with 6 um pfets and fg inverters of 1.5/5 um on a supply cut by a 24/0.3 um header, row NANDs of 1/0.2 um, a 6/20 um wle bus passed to the selected wordline by a 4/1 um pass gate |
 | precharge | `cells/precharge.spice` | two 0.42 um pull-ups and a 0.42 um equaliser |
 | sense_amp | `cells/sense_amp.spice` | StrongARM latch with 2/0.3 um inputs and two 1/0.2 um tail fingers, NOR SR latch, output inverter, with pfets off in standby at 2/0.28 um |
 | write_driver | `cells/write_driver.spice` | cross-coupled pull-ups enabled by we, pull-downs of two 1/0.18 um we devices over a 1/0.15 um data device |
-| ctrl_driver | `cells/ctrl_driver.spice` | four inverters up to 9/20 um |
-| macro | `cells/macro.spice` | instances and wire loads outside the array, on the drawn array (access, march_ends) |
-| macro_schematic | `cells/macro_schematic.spice`, `cells/array_schematic.spice` | the same on a schematic copy of the array that carries its wire loads |
+| column | `cells/column.spice` | one precharge, sense amplifier and write driver on a bitline pair, drawn by `layout/column.tcl` |
+| ctrl_driver | `cells/ctrl_driver.spice` | four inverters up to 9/20 um, drawn by `layout/ctrl_driver.tcl` |
+| macro | `cells/macro.spice` | instances of the drawn blocks, assembled by `layout/macro.tcl` (access, march_ends, standby, model) |
+| macro_schematic | `cells/macro_schematic.spice`, `cells/array_schematic.spice`, `cells/decoder_schematic.spice`, `cells/ctrl_driver_schematic.spice` | the same on schematic copies of the array, decoder and control driver that carry their wire loads, with the column's three blocks (macro, power) |
 
 The row, array and macro netlists and their schematic copies are typed by
-`cells/gen/netlists.tcl`, the decoder by `cells/gen/decoder.tcl`, and each is
-committed beside its generator. Once the array was drawn its own wires left
-`cells/array.spice`, since LVS refuses ideal elements. The schematic copy
-(`array_schematic`, `row_schematic`, `bitcell_schematic`) keeps them as
-cw_* capacitors at the values that extraction found, so that signoff's
-extraction never replaces it. The macro and power benches use it, and the
-retention bench takes one `row_schematic` with its
-bitline and line loads from the extracted array. Every wire load is written
+`cells/gen/netlists.tcl`, the decoder and its copy by `cells/gen/decoder.tcl`,
+and each is committed beside its generator. Once a block was drawn its own
+wires left its netlist, since LVS refuses ideal elements. The schematic
+copies (`array_schematic` with `row_schematic` and `bitcell_schematic`,
+`decoder_schematic`, `ctrl_driver_schematic`) keep them as cw_* capacitors
+at the values that extraction found, under names that signoff's extraction
+never replaces. The macro and power benches use them, and the retention
+bench takes one `row_schematic` with its bitline and line loads from the
+extracted array, with the decoder's and the drivers' copies. The straps
+between the drawn blocks are in the whole macro's extraction alone
+(`signoff/macro.toml`); `cells/macro.spice` joins the blocks' pins
+directly. Every wire load is written
 `{C*wire}`, and the crossings move the parameter wire by 15 %.
 
 The pull-up is drawn long because a 0.42/0.15 um pfet_01v8 leaks about four
