@@ -298,16 +298,18 @@ are named by their configuration and bench.
      - A sense amplifier pair split into 1 um fingers for a common
        centroid falls into another model bin.
      - minor
-     - None yet: the column is not drawn. The drawn periphery stage keeps
-       the fingers in the schematic's bin or gives the schematic the same
-       fingers.
-     - The drawn periphery stage's column LVS (not yet made).
+     - The pair and the cross-coupled nfets are drawn as single 2/0.3 um
+       fingers, interdigitated with grounded dummies at both ends, so every
+       device keeps the schematic's bin.
+     - LVS in ``signoff/column.toml``, which compares sizes device by
+       device after dropping the dummies.
    * - S8
      - A 20-seed sigma cannot show a systematic offset from the drawing.
      - minor
-     - None yet: the column is not drawn. Its row will be the mean offset
-       plus three sigma.
-     - The drawn periphery stage's column row (not yet made).
+     - The column's row is the mean offset and three sigma about it, over
+       20 seeds at every corner. It found a -50 mV mean in the first
+       drawing (X9), which the column's redrawing removed.
+     - ``column_offset`` in ``signoff/column.toml``.
    * - S9
      - A biased row's p-well must be back at 0 V within clock 0's budget,
        or the sequencer adds a clock.
@@ -416,3 +418,45 @@ are named by their configuration and bench.
        65536. The reset test runs in Icarus with four states.
      - The sequencer bench, and the fault ``sense_same_clock`` (14899
        failures).
+   * - X9
+     - The offset benches ramped the input over 120 se cycles, so each read
+       followed 1.1 ns of se low with the tail partly recharged. Every read
+       of the macro follows a standby. On the first drawn column the ramp
+       gave a mean of +9.7 mV at tt while a read from the operating point
+       gave -50.5 mV, from the drawing's unequal coupling to the tail's
+       fall.
+     - serious
+     - Both offset benches search the offset in eight reads from the
+       operating point (``benches/include/offset_search.spice``), and the
+       column was redrawn with its halves coupled alike.
+     - ``tests/test_offset_search.tcl``; ``column_offset`` and
+       ``sa_offset_sigma``; failure note on the offset ramp.
+   * - X10
+     - The drawn column's latch wiring slows se to q at ss_cold from
+       0.50 / 0.68 ns (reading 1 / 0, schematic) to 0.79 / 1.14 ns, over
+       the 0.8 ns budget.
+     - minor
+     - Two redrawings brought it to 0.73 / 1.03 ns. The 0 read stays over
+       the budget, set by the nor's stacked 0.28 um pfets pulling state_b
+       up, while the access time keeps within 5 ns and its 4 ns stretch.
+     - ``access_time`` on the extracted column; the pending row
+       ``column_se_to_q``; failure note on the column's latch wiring.
+   * - X11
+     - The drawn control driver lifts se at the sixteen drawn columns with
+       a 10 to 90 % edge of 0.57 ns at ss_cold, while the sense
+       amplifier's own benches (offset, block) drive se from a standard
+       cell with an edge of about 0.1 ns.
+     - minor
+     - None: the driver's long pull-ups keep its standby current low. The
+       access, march_ends and model benches see the drawn edge, and the
+       control driver's row holds each line settled within one clock.
+     - ``ctrl_driver_edge`` in ``signoff/ctrl_driver.toml``.
+   * - X12
+     - The schematic's estimate of the decoder's predecode lines, 10.5 fF,
+       was low: the drawn lines carry 20 to 28 fF, and wle_bus, which had
+       no estimate, carries 84 fF. wle to wl at ss_cold went from 0.448 ns
+       on the schematic to 0.528 ns on the drawn decoder.
+     - minor
+     - The decoder's schematic copy, which the macro, power and retention
+       benches use, carries the drawn figures.
+     - ``decoder_wordline`` in ``signoff/decoder.toml`` (0.6 ns budget).
