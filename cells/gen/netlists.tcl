@@ -132,27 +132,24 @@ write_netlist cells/row.spice [list "* one word: sixteen cells on a shared virtu
     $made {*}[row_lines "" 0]]
 write_netlist cells/array.spice [list "* sixteen rows on shared bitlines" $made {*}[array_lines ""]]
 
-# schematic copy, which keeps its own cell so that the drawn array's
-# extraction never replaces it
-set cell {}
-foreach line [read_lines cells/bitcell.spice] {
-    regsub {^\.subckt bitcell } $line {.subckt bitcell_schematic } line
-    regsub {^\.ends bitcell$} $line {.ends bitcell_schematic} line
-    lappend cell $line
+# a hand-written cell under the name NAME_schematic
+proc schematic_copy {name} {
+    set lines {}
+    foreach line [read_lines cells/$name.spice] {
+        regsub "^\\.subckt $name " $line ".subckt ${name}_schematic " line
+        regsub "^\\.ends $name\$" $line ".ends ${name}_schematic" line
+        lappend lines $line
+    }
+    return $lines
 }
+
+# schematic copies, which keep cells of their own so that the drawn blocks'
+# extraction never replaces them
 write_netlist cells/array_schematic.spice [list \
     "* the array as drawn, under names of its own, with estimated wire loads" $made \
-    "* from cells/bitcell.spice" {*}$cell "" {*}[row_lines _schematic 1] "" {*}[array_lines _schematic]]
-
-# the control driver's schematic copy, for the same reason
-set driver {}
-foreach line [read_lines cells/ctrl_driver.spice] {
-    regsub {^\.subckt ctrl_driver } $line {.subckt ctrl_driver_schematic } line
-    regsub {^\.ends ctrl_driver$} $line {.ends ctrl_driver_schematic} line
-    lappend driver $line
-}
+    "* from cells/bitcell.spice" {*}[schematic_copy bitcell] "" {*}[row_lines _schematic 1] "" {*}[array_lines _schematic]]
 write_netlist cells/ctrl_driver_schematic.spice [list \
-    "* the control driver under a name of its own" $made "* from cells/ctrl_driver.spice" {*}$driver]
+    "* the control driver under a name of its own" $made "* from cells/ctrl_driver.spice" {*}[schematic_copy ctrl_driver]]
 
 write_netlist cells/macro.spice [list "* cahrel top level as drawn: instances of the drawn blocks" \
     $made {*}[macro_lines ""]]

@@ -4,16 +4,19 @@ Cahrel is a 256-bit static RAM macro on SKY130, 16 words of 16 bits, for
 register files and small buffers beside a processor or accelerator. In
 standby the whole macro draws 4.94 nA at its pins at ff_hot (1.98 V, 100 C)
 and 10.9 pA at tt, periphery included, a quarter of what it would draw with
-every footer on at ff_hot (standby bench, schematic periphery on the
-extracted array; the standby note gives each block). Every idle row keeps
+every footer on at ff_hot (standby bench, every block extracted; the
+standby note gives each block). Every idle row keeps
 its data with its ground cut. One nfet_01v8 footer per row joins the row's
 virtual ground (vg) to VSS, and only the addressed row's footer is on. An
 idle row's vg floats up until the footer's off current equals the leakage
 of its sixteen cells, which cuts the array's own standby leakage (cells and
 bitlines, without the periphery) to under a fifth of its leakage with every
 footer on (fast corner, 100 C, extracted array). The macro is transistor-level SPICE on nfet_01v8 and
-pfet_01v8 only, for 1.62 to 1.98 V and 0 to 100 C, and the array with its
-footers is drawn in Magic (`layout/array.tcl`).
+pfet_01v8 only, for 1.62 to 1.98 V and 0 to 100 C. Every block is drawn in
+Magic from the kit's device generators (`layout/array.tcl`,
+`layout/column.tcl`, `layout/decoder.tcl`, `layout/ctrl_driver.tcl`), and
+`layout/macro.tcl` assembles them by abutment into a macro of 99.13 by
+191.12 um with its LEF abstract.
 
 ```
             a0..a3  en  wle            pre_n      we   d0..d15    se
@@ -34,40 +37,54 @@ every corner, its area, the model and the sequencer.
 
 ## Results
 
-Every figure below is from the whole runs `signoff run signoff/cahrel.toml`
-(verdict SIGNOFF OPEN, with every row met and only the goal of
-macro_standby_ratio open on the pending list) and
-`signoff run signoff/array.toml` (SIGNOFF PASS) of `.ci/run` on a clean
-clone (commit 7f648a9, whose table equals that of c7f2df6 in every worst, least and greatest figure), with the bench named in the table, except the leakage ratio at tt.
-The last column says whether the array in that bench was the extracted
-layout or the schematic. Every other block is a schematic. The worst column is over the
-five corners of the configuration, and for the two offset rows over 20
-fixed-seed mismatch samples at each corner.
+Every figure below is from the whole `.ci/run` of commit 5bcff8c on a clean
+clone, which ran `signoff run` on every configuration: SIGNOFF PASS for the
+array, column, decoder, control driver and macro, and SIGNOFF OPEN for
+`signoff/cahrel.toml`, with every row met and only the goal of
+macro_standby_ratio open on the pending list. The leakage ratio at tt is
+the exception noted below. The last column says which drawn blocks the
+bench simulated as extracted netlists; every other block in it was a
+schematic. The worst column is over the corners of the row, and for the
+offset rows over 20 fixed-seed mismatch samples at each corner.
 
-| row | limit | tt | worst | bench | array in the bench |
+| row | limit | tt | worst | bench | extracted in the bench |
 |---|---|---|---|---|---|
-| function_typical: errors through standby, disturbance, wake, read, write and read back | 0 | 0 | tt only | macro | schematic |
-| function_corners: the same at every corner | 0 | 0 | 0 at every corner | macro | schematic |
-| march_all: checkerboard and inverse on all 16 words | 0 | 0 | 0 at every corner | macro | schematic |
-| march_ends: words 0, 7, 8 and 15 | 0 | 0 | 0 at every corner | march_ends | extracted |
-| access_time: wordline to valid q, row from standby | 5 ns (stretch 4 ns) | 3.06 ns | 3.30 ns, ss_cold | access | extracted |
-| bitline_split at se, signed | at least 0 V | 1.277 V | 1.159 V, fs_cold | access | extracted |
-| sa_offset_sigma | at most 0.54 V | 14.4 mV | 16.5 mV, sf_hot | offset | none (sense amplifier alone) |
-| split over offset sigma (goal) | at least 3 | 88.9 | 70.2 | access, offset | extracted |
-| retention: errors after droop, bounce and 1 ms of standby | 0 | 0 | 0 at every corner | retention | schematic row, extracted loads |
-| retention_mismatch: the same over 20 samples | 0 | 0 | 0 in all 100 samples | retention | schematic row, extracted loads |
-| leakage_ratio at ff_hot (stretch 0.2) | at most 0.333 | 0.055 | 0.185, ff_hot | leakage | extracted |
-| array_leakage_ratio at ff_hot (`signoff/array.toml`) | at most 0.333 | | 0.185, ff_hot | leakage | extracted |
-| macro_standby_ratio: whole macro at its pins over the same with every footer on (goal 0.2) | at most 0.333 | 0.072 | 0.2505, ff_hot | standby | extracted |
-| standby_lines: wordline, footer gate or bitline offset in standby | at most 10 mV | 0.14 nV | 0.21 uV, sf_hot | standby | extracted |
-| power, reads and writes alternating at 50 MHz | at most 0.5 mW | 0.294 mW | tt only | power | schematic |
-| model_agreement: model against two transistor reads, wordline to data | at most 15 % | 1.65 % | 4.08 %, fs_cold | model | extracted (reads and block runs), schematic row for leakage |
+| function_typical: errors through standby, disturbance, wake, read, write and read back | 0 | 0 | tt only | macro | none (schematic copies) |
+| function_corners: the same at every corner | 0 | 0 | 0 at every corner | macro | none (schematic copies) |
+| march_all: checkerboard and inverse on all 16 words | 0 | 0 | 0 at every corner | macro | none (schematic copies) |
+| march_ends: words 0, 7, 8 and 15 | 0 | 0 | 0 at every corner | march_ends | array, decoder, columns, control drivers |
+| access_time: wordline to valid q, row from standby | 5 ns (stretch 4 ns) | 3.455 ns | 3.819 ns, ss_cold | access | array, decoder, columns, control drivers |
+| bitline_split at se, signed | at least 0 V | 1.388 V | 1.257 V, fs_cold | access | array, decoder, columns, control drivers |
+| sa_offset_sigma | at most 0.54 V | 14.5 mV | 17.2 mV, ff_hot | offset | none (sense amplifier alone) |
+| split over offset sigma (goal) | at least 3 | 95.5 | 73.2 | access, offset | as in those benches |
+| retention: errors after droop, bounce and 1 ms of standby | 0 | 0 | 0 at every corner | retention | none (schematic row with the array's extracted loads) |
+| retention_mismatch: the same over 20 samples | 0 | 0 | 0 in all 100 samples | retention | none (schematic row with the array's extracted loads) |
+| leakage_ratio at ff_hot (stretch 0.2) | at most 0.333 | 0.055 | 0.185, ff_hot | leakage | array |
+| macro_standby_ratio: whole macro at its pins over the same with every footer on (goal 0.2) | at most 0.333 | 0.072 | 0.2505, ff_hot | standby | array, decoder, columns, control drivers |
+| standby_lines: wordline, footer gate or bitline offset in standby | at most 10 mV | 0.14 nV | 0.21 uV, sf_hot | standby | array, decoder, columns, control drivers |
+| power, reads and writes alternating at 50 MHz | at most 0.5 mW | 0.310 mW | tt only | power | none (schematic copies) |
+| model_agreement: model against two transistor reads, wordline to data | at most 15 % | 5.82 % | 6.31 %, ss_cold | model | all four in the reads and block runs, a schematic row for leakage |
 | sequencer_bench: failed checks, 10,016 accesses | 0 | 0 | tt only | sequencer | model |
 | sequencer_reset: outputs unknown after reset (Icarus) | 0 | 0 | tt only | sequencer | none |
 | sequencer_route: routing violations, sky130hd | 0 | 0 | | flow | none |
 | sequencer_setup_slack, slow and fast, 5 % derate | at least 0 ns | 0.227 ns | | flow | none |
 | sequencer_hold_slack | at least 0 ns | 0.124 ns | | flow | none |
+| array_leakage_ratio at ff_hot (`signoff/array.toml`) | at most 0.333 | | 0.185, ff_hot | leakage | array |
+| column_offset: drawn sense amplifier's offset, mean and three sigma about it (`signoff/column.toml`) | within 1.62 V either way | -32.8 / +29.9 mV | -36.0 mV, ff_hot | offset | column |
+| column_se_to_q, slower of a 1 and a 0 read (stretch, `signoff/column.toml`) | at most 0.8 ns | | 1.033 ns, ss_cold: missed, pending | sense | column |
+| decoder_wordline: wle to the addressed wordline (`signoff/decoder.toml`) | at most 0.6 ns | | 0.528 ns, ss_cold | wordline | decoder, array |
+| ctrl_driver_edge: control lines settled at sixteen columns (`signoff/ctrl_driver.toml`) | at most 2.5 ns | | 1.030 ns, ss_cold | edge | control drivers, columns |
+| macro_access_time: access time from standby, whole macro (`signoff/macro.toml`) | at most 5 ns | | 3.892 ns, ss_cold | access | the whole macro as one cell, straps included |
 | body-bias mode, net saving over the array with its bias pin, switches, drivers and timers (not built) | at least 0.84 nA at ff_hot | -16.9 pA | -3.06 nA, ff_hot: out of reach | `make body-bias` | schematic row |
+
+The access, split, model and power figures moved when the periphery was
+drawn. Against the run of commit 7f648a9, in which only the array was
+extracted, the access time at ss_cold went from 3.296 to 3.819 ns and at tt
+from 3.057 to 3.455 ns, the least split from 1.159 to 1.257 V (se reaches
+the columns later), the worst model agreement from 4.08 % to 6.31 % and the
+power from 0.294 to 0.310 mW (the decoder's schematic copy now carries the
+drawn predecode and wle_bus wires). The drawn column's own wiring sets most
+of the access time's rise (failure note on the column's latch wiring).
 
 The body-bias row is the project's own, from `make body-bias` at commit
 2491ef2 outside CI, and its limit is a quarter of the array's standby
@@ -101,17 +118,21 @@ estimates, the vg strap drop and the vg undershoot.
 The figures that a user pays for are the whole macro's, at its vdd and vss
 pins with the periphery counted. The array's own figures (cells and
 bitlines) are the leakage rows above. Standby current by block, every input
-low, from `signoff sim signoff/cahrel.toml standby` at each corner, commit
-586f8e0 (schematic periphery, extracted array), in pA. The whole run of
-commit c7f2df6 printed the same figures:
+low, from the standby bench of the whole run of commit 5bcff8c, with every
+block extracted, in pA. The columns are each drawn column's precharge,
+sense amplifier and write driver together, on one supply pair:
 
-| corner | array (cells, bitlines) | decoder | control drivers | sense amplifiers | write drivers | periphery | whole macro, at the pins | macro ratio |
-|---|---|---|---|---|---|---|---|---|
-| tt | 6.955 | 0.587 | 1.033 | 1.568 | 0.723 | 3.911 | 10.87 | 0.0721 |
-| ss_cold | 0.672 | 0.0546 | 0.106 | 0.0727 | 0.1035 | 0.337 | 1.009 | 0.0260 |
-| ff_hot | 3358.9 | 143.2 | 188.5 | 1044.9 | 202.5 | 1579.2 | 4938.1 | 0.2505 |
-| fs_cold | 0.213 | 0.062 | 0.042 | 0.043 | 0.131 | 0.278 | 0.491 | 0.0170 |
-| sf_hot | 4294.9 | 164.3 | 207.3 | 1143.1 | 234.3 | 1749.0 | 6043.9 | 0.2231 |
+| corner | array (cells, bitlines) | decoder | control drivers | columns | periphery | whole macro, at the pins | macro ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 6.955 | 0.587 | 1.033 | 2.291 | 3.911 | 10.87 | 0.0721 |
+| ss_cold | 0.672 | 0.0545 | 0.106 | 0.176 | 0.337 | 1.009 | 0.0260 |
+| ff_hot | 3358.9 | 143.2 | 188.5 | 1247.5 | 1579.2 | 4938.1 | 0.2505 |
+| fs_cold | 0.213 | 0.062 | 0.042 | 0.174 | 0.278 | 0.491 | 0.0170 |
+| sf_hot | 4294.9 | 164.3 | 207.3 | 1377.4 | 1749.0 | 6043.9 | 0.2231 |
+
+Extraction adds only capacitance, so these equal the figures of the
+schematic periphery (commit 586f8e0), where the sense amplifiers took
+1044.9 pA and the write drivers 202.5 pA at ff_hot.
 
 The macro ratio is the whole macro in standby over the same macro with its
 array at every footer on (a copy of the extracted array in the same deck),
@@ -213,13 +234,32 @@ These targets run outside CI, and their results are kept in `doc/`:
 |---|---|---|
 | a0..a3 | input | word address, stable from en rising until en falls |
 | d0..d15 | input | write data, stable from we rising until en falls |
-| q0..q15 | output | read data, valid 1 ns after se rises and held until the next read |
+| q0..q15 | output | read data, valid within one 2.5 ns clock after se rises at every corner, and held until the next read |
 | en | input | access enable. High in an access, low in standby, so every footer is off in standby |
 | wle | input | wordline enable |
 | pre_n | input | precharge and equalise while low, which holds the bitlines at vdd in standby |
 | we | input | write enable |
 | se | input | sense enable |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+The LEF abstract (`build/layout/macro.lef`, written by `layout/macro.tcl`)
+gives the macro as 99.13 by 191.12 um (ORIGIN 48.1 99.59) and places every
+pin on the outline. Positions are the pin's centre from the macro's lower
+left corner along its edge (c is the column, 0 to 15):
+
+| pin | layer | edge | position (um) | width (um) |
+|---|---|---|---|---|
+| a0, a1, a2, a3 | metal2 | bottom | 1.33, 1.93, 3.13, 4.33 | 0.3 |
+| wle, en | metal2 | bottom | 7.33, 9.73 | 0.3 |
+| vss, vdd | metal2 | bottom | 45.1, 46.4 | 0.6 |
+| d0, d2 .. d14 | metal3 | bottom | 49.9 + 2.2 c | 0.3 |
+| d1, d3 .. d15 | metal3 | bottom | 48.5 + 2.2 c | 0.3 |
+| q0, q2 .. q14 | metal3 | bottom | 49.06 + 2.2 c | 0.3 |
+| q1, q3 .. q15 | metal3 | bottom | 49.34 + 2.2 c | 0.3 |
+| se, we, pre_n | metal2 | right | 46.81, 83.91, 93.31 | 0.32 |
+
+Every other metal lies under obstructions (Magic's `lef write -hide`), and
+`signoff/macro.toml` checks the abstract against the layout.
 
 Write data must stay until en falls, one clock after we falls, because the
 wordline closes up to 0.3 ns after wle falls at ss_cold while the write
@@ -307,14 +347,15 @@ A bench prints no data figure when an access is missing. The post step
 transient fallback, or from gmin or source stepping in a deck that still
 holds nodesets, or that lost an access.
 The real-number model (`model/cahrel.sv`) takes its parameters from block
-runs at the corner, made by `scripts/model_parameters.tcl`: the decoder on
-the extracted array for the wordline time, the read current and bitline
-capacitance of the extracted array, the se driver with sixteen sense
-amplifiers and the latch at three splits, one schematic row's leakage with
+runs at the corner, made by `scripts/model_parameters.tcl`: the extracted
+decoder on the extracted array for the wordline time, the read current and
+bitline capacitance of the extracted array with one extracted column, the
+extracted se driver with sixteen extracted columns reading at three
+splits, one schematic row's leakage with
 its footer off and on, and the retention bench. The model bench
 (`scripts/model_bench.tcl`) runs the model in Icarus through a clocked read
 and an early read (se 0.8 ns after wle) and compares each with the same read
-of the whole macro on the extracted array. The sequencer bench
+of the macro on the extracted blocks. The sequencer bench
 (`scripts/sequencer_bench.tcl`) makes its own block runs at tt, runs the
 self-checking bench around the sequencer and the model in Verilator
 (`benches/logic/sequencer_tb.sv`) and the reset test in Icarus
@@ -325,35 +366,46 @@ the design failures met so far.
 
 ## Run time
 
-Run time of each bench in the whole `.ci/run` of commit 7f648a9 on a clean
+Run time of each bench in the whole `.ci/run` of commit 5bcff8c on a clean
 clone, from the time stamps of each run's deck or command and its log,
 summed over its runs (single-threaded ngspice, signoff's start-up left
-out). Eight runs shared the 8-core machine and nothing else ran on it:
+out). `make test` runs `signoff/cahrel.toml` on all eight cores and, beside
+it, the five configurations of the drawn blocks one after another on two
+cores each, so up to ten runs shared the 8-core machine while those ran;
+nothing else ran on it:
 
-| bench | what one run holds | runs | total | longest run |
-|---|---|---|---|---|
-| macro | two patterns, each a standby check with the sparse solver, then with KLU a standby check, 1 ms of standby and 48 accesses | 5 | 70.9 min | 14.6 min |
-| retention | two patterns times two starts, each with 1 ms of standby | 105 | 59.7 min | 0.8 min |
-| march_ends | a standby check with the sparse solver, then with KLU a standby check and 16 accesses on the extracted array | 5 | 14.3 min | 3.0 min |
-| model | six block runs, the model and two reads of the extracted macro | 5 | 10.3 min | 2.2 min |
-| offset | one mismatch sample, 120 se cycles | 100 | 6.7 min | 0.1 min |
-| standby | the whole macro in standby, with a copy of the array at every footer on | 5 | 4.2 min | 1.0 min |
-| access | one read from standby on the extracted array | 5 | 3.5 min | 0.8 min |
-| power | a standby check and 8 accesses | 1 | 2.4 min | 2.4 min |
-| sequencer | block runs at tt, the Verilator bench and the reset test | 1 | 1.1 min | 1.1 min |
-| flow | the stock OpenROAD flow | 1 | 1.0 min | 1.0 min |
-| leakage | standby and every footer on, transients of the extracted array | 1 | 0.3 min | 0.3 min |
+| configuration | bench | what one run holds | runs | total | longest run |
+|---|---|---|---|---|---|
+| cahrel | macro | two patterns, each a standby check with the sparse solver, then with KLU a standby check, 1 ms of standby and 48 accesses | 5 | 82.9 min | 16.9 min |
+| cahrel | retention | two patterns times two starts, each with 1 ms of standby | 105 | 62.3 min | 0.7 min |
+| cahrel | march_ends | a standby check with the sparse solver, then with KLU a standby check and 16 accesses on the extracted blocks | 5 | 18.9 min | 4.0 min |
+| cahrel | model | six block runs, the model and two reads on the extracted blocks | 5 | 12.6 min | 2.6 min |
+| cahrel | access | one read from standby on the extracted blocks | 5 | 4.8 min | 1.1 min |
+| cahrel | standby | the whole macro in standby, with a copy of the array at every footer on | 5 | 4.6 min | 1.0 min |
+| column | offset | one mismatch sample of the extracted column, eight reads from the operating point | 100 | 4.2 min | 0.1 min |
+| cahrel | power | a standby check and 8 accesses | 1 | 2.5 min | 2.5 min |
+| macro | access | one read from standby on the whole extracted macro | 1 | 2.2 min | 2.2 min |
+| cahrel | offset | one mismatch sample of the sense amplifier, eight reads from the operating point | 100 | 1.5 min | 0.02 min |
+| cahrel | sequencer | block runs at tt, the Verilator bench and the reset test | 1 | 1.4 min | 1.4 min |
+| cahrel | flow | the stock OpenROAD flow | 1 | 1.1 min | 1.1 min |
+| decoder | wordline | one read's wordline from standby, decoder into the array | 1 | 0.6 min | 0.6 min |
+| array | leakage | standby and every footer on, transients of the extracted array | 1 | 0.5 min | 0.5 min |
+| ctrl_driver | edge | three drivers into sixteen columns, one pulse | 1 | 0.5 min | 0.5 min |
+| cahrel | leakage | the same as the array's | 1 | 0.3 min | 0.3 min |
+| column | sense | two reads of one column | 1 | under 0.1 min | under 0.1 min |
 
-The whole `.ci/run` (commit 7f648a9, clean clone, empty HOME) took 24.8
-minutes of wall time and 178 CPU minutes (10438 s user and 262 s system)
-on 8 cores, with SIGNOFF PASS for the array and SIGNOFF OPEN for the macro
-(the goal of macro_standby_ratio). That is within the 30 minutes of wall
-time and 200 CPU minutes asked, and its longest run, the macro bench at
-one corner, within about 15 minutes. The run of commit b608e5c, whose
-benches are the same, took 26.0 minutes and 184 CPU minutes, its longest run 15.7, with the same
-table. The run of commit c7f2df6 took 33.8
-minutes and 246 CPU minutes (macro 118.2 and march_ends 30.7 of them), and
-the block decks run only under `signoff sim`, since no row uses them.
+The whole `.ci/run` (commit 5bcff8c, clean clone, empty HOME) took 26.8
+minutes of wall time and 197 CPU minutes (11522 s user and 308 s system)
+on 8 cores, with SIGNOFF PASS for the array, column, decoder, control
+driver and macro, and SIGNOFF OPEN for `signoff/cahrel.toml` (the goal of
+macro_standby_ratio). That is within the 30 minutes of wall time and 200
+CPU minutes asked. Its longest run, the macro bench at one corner, took
+16.9 minutes, against 14.6 in the run of commit 7f648a9 (24.8 minutes and
+178 CPU minutes), because the drawn blocks' configurations share the
+machine with it. The block layouts, their DRC, LVS and extraction and the
+macro's LEF check take seconds each. The offset bench's search cut its
+100 runs from 6.7 to 1.5 CPU minutes. The block decks run only under
+`signoff sim`, since no row uses them.
 
 The macro bench and march_ends run through `scripts/two_pass.tcl`. The
 circuit of the whole macro has 14,681 equations, since each BSIM4 device of

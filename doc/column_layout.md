@@ -228,9 +228,10 @@ The offset is the `offset` bench of `signoff/column.toml` (first read from
 standby, se through a buf_2, bitlines through 2 kohm with 25 fF), run with
 `signoff sim signoff/column.toml offset --corner tt` over its 20 seeded
 samples and with `--samples 0` for the nominal, on the extracted column and
-with `--schematic`. se to q is a one-column bench outside sign-off (0.9 V
-split, se through a buf_2, 10 fF on q), run with `signoff sim` at ss_cold
-on the extracted column and with `--schematic`. The edge of the control
+with `--schematic`. se to q is the `sense` bench of the same configuration
+(0.9 V split, se through a buf_2, 10 fF on q), run with `signoff sim` at
+ss_cold on the extracted column and with `--schematic`; its stretch row
+holds the slower read to the plan's 0.8 ns and is missed. The edge of the control
 lines is the `edge` bench of `signoff/ctrl_driver.toml` at ss_cold, with
 the three drawn drivers into sixteen extracted columns.
 
@@ -261,4 +262,18 @@ stage's pfets.
 in Magic and KLayout, LVS (46 devices and 9 ports match), the
 capacitance-only extraction, and the column_offset row at tt, ss_cold,
 ff_hot, fs_cold and sf_hot, whose worst value is -36.0 mV (the mean less
-three sigma, at ff_hot), against -55.2 mV with the previous drawing.
+three sigma, at ff_hot), against -55.2 mV with the previous drawing. The
+whole run recorded in the README gave the same figures, with the mean and
+sigma at each corner:
+
+| corner | mean | sigma | mean less and plus three sigma |
+|---|---|---|---|
+| tt | -1.45 mV | 10.46 mV | -32.8 / 29.9 mV |
+| ss_cold | -1.05 mV | 9.22 mV | -28.7 / 26.6 mV |
+| ff_hot | -1.10 mV | 11.63 mV | -36.0 / 33.8 mV |
+| fs_cold | -1.65 mV | 9.35 mV | -29.7 / 26.4 mV |
+| sf_hot | -0.80 mV | 11.71 mV | -35.9 / 34.3 mV |
+
+The row's limit, 1.62 V either way, is the largest split that the lowest
+supply allows. The column's stretch row, se to q, gave 1.033 ns at ss_cold
+in that run.

@@ -61,15 +61,13 @@ drivers from standard cells into sixteen extracted columns, as in the
 macro, and takes each line from the driver's input at 50 % to 10 % and
 90 % of its swing at the columns. The row holds the slowest line and edge
 to one 2.5 ns clock at ss_cold, since the sequencer's next phase needs the
-line settled. `signoff sim signoff/ctrl_driver.toml edge --corner ss_cold`
-at commit 5d11038 gave:
-
-| line | 10 to 90 % rise | 90 to 10 % fall |
-|---|---|---|
-| pre_n_column | 0.176 ns | 0.049 ns |
-| se_column | 0.574 ns | 0.098 ns |
-| we_column | 0.565 ns | 0.113 ns |
-| settled (row figure), slowest | 1.033 ns | |
+line settled. The whole run recorded in the README (`signoff run
+signoff/ctrl_driver.toml`, extracted driver and columns) gave at ss_cold a
+slowest 10 to 90 % edge of 0.569 ns (edge_ns) and the slowest line
+settled 1.030 ns after the driver's input (settle_ns, the row's figure).
+With the first drawing of the column (`signoff sim` at commit 5d11038) the
+rising edges were 0.176 ns on pre_n, 0.574 ns on se and 0.565 ns on we, and
+every falling edge was under 0.12 ns.
 
 The rising edges are slow because the output stage's eight pull-up fingers
 are 0.3 um long, which keeps their standby current low while out is low.

@@ -4,8 +4,8 @@ Cahrel is a 256-bit static RAM macro on SKY130, 16 words of 16 bits, for
 register files and small buffers beside a processor or accelerator. In
 standby the whole macro draws 4.94 nA at its pins at the fast corner, 1.98 V
 and 100 C, and 10.9 pA at tt, periphery included: 0.2505 of what it would
-draw with every footer on at the fast corner (standby bench, commit
-586f8e0, schematic periphery on the extracted array; section on standby by
+draw with every footer on at the fast corner (standby bench of the whole
+run of commit 5bcff8c, every block extracted; section on standby by
 block). Each idle row keeps its data with its ground cut. One nfet_01v8
 footer per row joins the row's virtual ground (vg) to VSS, and only the
 addressed row's footer is on during an access. An idle row's vg floats up
@@ -37,13 +37,28 @@ SystemVerilog sequencer clocked at 400 MHz, one access every eight clocks
 |---|---|---|
 | a0..a3 | input | word address, stable from en rising until en falls |
 | d0..d15 | input | write data, stable from we rising until en falls |
-| q0..q15 | output | read data, valid 1 ns after se rises and held until the next read |
+| q0..q15 | output | read data, valid within one 2.5 ns clock after se rises at every corner, and held until the next read |
 | en | input | access enable, high in an access; low in standby, which turns every footer off |
 | wle | input | wordline enable |
 | pre_n | input | precharge and equalise while low, which holds the bitlines at vdd in standby |
 | we | input | write enable |
 | se | input | sense enable |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+The LEF abstract gives the macro as 99.13 by 191.12 um and places every
+pin on its outline, from the lower left corner along the edge (c is the
+column):
+
+| pin | layer | edge | position (um) | width (um) |
+|---|---|---|---|---|
+| a0, a1, a2, a3 | metal2 | bottom | 1.33, 1.93, 3.13, 4.33 | 0.3 |
+| wle, en | metal2 | bottom | 7.33, 9.73 | 0.3 |
+| vss, vdd | metal2 | bottom | 45.1, 46.4 | 0.6 |
+| d0, d2 .. d14 | metal3 | bottom | 49.9 + 2.2 c | 0.3 |
+| d1, d3 .. d15 | metal3 | bottom | 48.5 + 2.2 c | 0.3 |
+| q0, q2 .. q14 | metal3 | bottom | 49.06 + 2.2 c | 0.3 |
+| q1, q3 .. q15 | metal3 | bottom | 49.34 + 2.2 c | 0.3 |
+| se, we, pre_n | metal2 | right | 46.81, 83.91, 93.31 | 0.32 |
 
 The sequencer (`rtl/sequencer.sv`) has the pins clk, rst_n (asynchronous,
 active low, resets to standby), req and wr, and drives en, wle, pre_n, we
@@ -66,25 +81,30 @@ to 6 is ignored.
 
 ## Electrical characteristics
 
-Every figure in this section is from the whole run `signoff run
-signoff/cahrel.toml` of `.ci/run` on a clean clone of commit c7f2df6. The
-corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff,
-1.98 V, 100 C), fs_cold (slow n, fast p, 1.62 V, 0 C) and sf_hot (fast n,
-slow p, 1.98 V, 100 C).
+Every figure in this section is from the whole `.ci/run` of commit
+5bcff8c on a clean clone (`signoff run signoff/cahrel.toml`). The corners
+are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff, 1.98 V,
+100 C), fs_cold (slow n, fast p, 1.62 V, 0 C) and sf_hot (fast n, slow p,
+1.98 V, 100 C).
 
 | corner | access time, wl to q | split at se | offset sigma | split over sigma | least cell split through the disturbance | standby vg before the wake | model agreement |
 |---|---|---|---|---|---|---|---|
-| tt | 3.057 ns | 1.277 V | 14.37 mV | 88.9 | 1.402 V | 0.398 V | 1.65 % |
-| ss_cold | 3.296 ns | 1.162 V | 12.78 mV | 91.0 | 1.221 V | 0.399 V | 2.84 % |
-| ff_hot | 2.947 ns | 1.376 V | 16.25 mV | 84.7 | 1.673 V | 0.305 V | 1.32 % |
-| fs_cold | 3.256 ns | 1.159 V | 12.55 mV | 92.4 | 1.143 V | 0.476 V | 4.08 % |
-| sf_hot | 2.997 ns | 1.378 V | 16.51 mV | 83.5 | 1.685 V | 0.294 V | 1.55 % |
+| tt | 3.455 ns | 1.388 V | 14.54 mV | 95.5 | 1.402 V | 0.398 V | 5.82 % |
+| ss_cold | 3.819 ns | 1.259 V | 12.92 mV | 97.5 | 1.221 V | 0.399 V | 6.31 % |
+| ff_hot | 3.229 ns | 1.508 V | 17.18 mV | 87.8 | 1.673 V | 0.305 V | 3.68 % |
+| fs_cold | 3.687 ns | 1.257 V | 12.64 mV | 99.5 | 1.143 V | 0.476 V | 5.56 % |
+| sf_hot | 3.306 ns | 1.513 V | 17.10 mV | 88.5 | 1.685 V | 0.294 V | 3.69 % |
 
 The access time runs from the read row's wordline to the slowest q, for a
-row that starts in standby (access bench, extracted array). The split is
-the least signed bitline split at se in the same read, and the offset sigma
-is that of 20 fixed-seed mismatch samples of the sense amplifier with its
-bitline loads (offset bench, schematic). The least cell split and the vg
+row that starts in standby (access bench, with the drawn array, decoder,
+columns and control drivers extracted). The split is the least signed
+bitline split at se in the same read, and the offset sigma is that of 20
+fixed-seed mismatch samples of the sense amplifier with its bitline loads,
+each the input at which one read from standby flips (offset bench,
+schematic). The drawn column's own offset, mean and three sigma about it,
+lies within -36.0 and +34.3 mV at every corner (`signoff/column.toml`), and
+the whole extracted macro reads from standby in 3.892 ns at ss_cold
+(`signoff/macro.toml`). The least cell split and the vg
 come from one schematic row with the extracted bitline loads, through a
 supply droop to 1.46 V and 100 mV ground bounce and 1 ms of standby
 (retention bench), over both patterns and both starts. Every function, march
@@ -104,26 +124,27 @@ with its extracted loads times sixteen (model bench's block run):
 
 On the extracted array at ff_hot the leakage bench gives a ratio of 0.1853
 (limit 0.333, stretch 0.2). Supply power with reads and writes alternating
-at 50 MHz at tt is 0.294 mW (power bench, schematic array, limit 0.5 mW).
+at 50 MHz at tt is 0.310 mW (power bench, schematic copies of every block,
+limit 0.5 mW).
 
 ## Standby by block
 
-The whole macro's standby current at its pins, every input low, from
-`signoff sim signoff/cahrel.toml standby` at each corner, commit 586f8e0
-(schematic periphery, extracted array), in pA. The whole run of commit
-c7f2df6 printed the same figures. The array column is the
-cells and bitlines alone, the array's own figure; the whole macro column is
-the macro's figure at its vdd and vss pins. The macro ratio is the whole
-macro over the same macro with its array at every footer on (row
-macro_standby_ratio, at most 0.33333 at ff_hot; goal 0.2, not met).
+The whole macro's standby current at its pins, every input low, from the
+standby bench of the same run, with every block extracted, in pA. The array
+column is the cells and bitlines alone, the array's own figure; each
+column is one drawn column's precharge, sense amplifier and write driver;
+the whole macro column is the macro's figure at its vdd and vss pins. The
+macro ratio is the whole macro over the same macro with its array at every
+footer on (row macro_standby_ratio, at most 0.33333 at ff_hot; goal 0.2,
+not met).
 
-| corner | array | decoder | control drivers | sense amplifiers | write drivers | whole macro | macro ratio |
-|---|---|---|---|---|---|---|---|
-| tt | 6.955 | 0.587 | 1.033 | 1.568 | 0.723 | 10.87 | 0.0721 |
-| ss_cold | 0.672 | 0.0546 | 0.106 | 0.0727 | 0.1035 | 1.009 | 0.0260 |
-| ff_hot | 3358.9 | 143.2 | 188.5 | 1044.9 | 202.5 | 4938.1 | 0.2505 |
-| fs_cold | 0.213 | 0.062 | 0.042 | 0.043 | 0.131 | 0.491 | 0.0170 |
-| sf_hot | 4294.9 | 164.3 | 207.3 | 1143.1 | 234.3 | 6043.9 | 0.2231 |
+| corner | array | decoder | control drivers | columns | whole macro | macro ratio |
+|---|---|---|---|---|---|---|
+| tt | 6.955 | 0.587 | 1.033 | 2.291 | 10.87 | 0.0721 |
+| ss_cold | 0.672 | 0.0545 | 0.106 | 0.176 | 1.009 | 0.0260 |
+| ff_hot | 3358.9 | 143.2 | 188.5 | 1247.5 | 4938.1 | 0.2505 |
+| fs_cold | 0.213 | 0.062 | 0.042 | 0.174 | 0.491 | 0.0170 |
+| sf_hot | 4294.9 | 164.3 | 207.3 | 1377.4 | 6043.9 | 0.2231 |
 
 The periphery leaks less than the array at every corner but fs_cold, where
 both are under 0.5 pA. The standby note lists every periphery device off in
@@ -139,11 +160,11 @@ parameters come from block runs at the corner (`scripts/model_parameters.tcl`):
 
 | parameter | block run |
 |---|---|
-| t_wl, wle to wl | decoder driving the extracted array |
+| t_wl, wle to wl | the drawn decoder driving the drawn array, both extracted |
 | i_read, the weakest cell's read current | the extracted array with row 10 reading, bitlines held at vdd |
-| c_bl | charge on bl0 of the extracted array with one column's precharge, sense amplifier and write driver |
-| t_se, se pin to the columns | ctrl_driver with 16 sense amplifiers |
-| t_sense at 5, 20 and 60 % of vdd | sense amplifier at three splits on c_bl, the slower of a 1 read and a 0 read |
+| c_bl | charge on bl0 of the extracted array with one extracted column |
+| t_se, se pin to the columns | the extracted control driver with 16 extracted columns |
+| t_sense at 5, 20 and 60 % of vdd | extracted columns at three splits on c_bl, the slower of a 1 read and a 0 read |
 | leakage per row with the footer off and on, standby vg | one schematic row with its extracted loads |
 | least cell split after the disturbance | the retention bench |
 
@@ -153,7 +174,7 @@ The wordline to data time is
     split    = min(vdd, i_read (t_se_pin - t_wle_pin - t_wl + t_se) / c_bl)
 
 with t_sense interpolated in the logarithm of the split. The model bench
-compares two reads of the whole macro on the extracted array with the
+compares two reads of the macro on the extracted blocks with the
 model's: the clocked read (se one clock after wle) and an early read (se
 0.8 ns after wle, about 0.6 ns after the wordline). access_error_pct is the
 worse of the two errors. A read returns the word written as we fell, or
@@ -163,11 +184,16 @@ Model against transistors, wordline to data time (model bench, same run):
 
 | corner | model, clocked | transistors, clocked | model, early | transistors, early | access_error_pct |
 |---|---|---|---|---|---|
-| tt | 3.024 ns | 3.057 ns | 1.324 ns | 1.346 ns | 1.65 % |
-| ss_cold | 3.210 ns | 3.296 ns | 1.510 ns | 1.554 ns | 2.84 % |
-| ff_hot | 2.926 ns | 2.947 ns | 1.226 ns | 1.242 ns | 1.32 % |
-| fs_cold | 3.148 ns | 3.256 ns | 1.448 ns | 1.510 ns | 4.08 % |
-| sf_hot | 2.971 ns | 2.997 ns | 1.271 ns | 1.291 ns | 1.55 % |
+| tt | 3.335 ns | 3.455 ns | 1.635 ns | 1.736 ns | 5.82 % |
+| ss_cold | 3.674 ns | 3.819 ns | 1.974 ns | 2.106 ns | 6.31 % |
+| ff_hot | 3.159 ns | 3.229 ns | 1.459 ns | 1.515 ns | 3.68 % |
+| fs_cold | 3.544 ns | 3.687 ns | 1.844 ns | 1.953 ns | 5.56 % |
+| sf_hot | 3.240 ns | 3.306 ns | 1.540 ns | 1.599 ns | 3.69 % |
+
+The model reads 3.7 to 6.3 % fast on the drawn blocks, against 1.3 to
+4.1 % in the run of commit 7f648a9 with the array alone drawn, although its
+block runs take the drawn decoder, columns and driver. Where the extra
+0.07 to 0.15 ns of the transistor reads arises was not traced.
 
 The latch's delay changes by about 50 ps between splits of 5 % and 60 % of
 vdd at tt, so a factor of 2 in the read current moves the modelled access time by
@@ -198,19 +224,26 @@ Liberty corners, on a 45 by 45 um die.
 
 ## Area
 
-| block | area | source |
-|---|---|---|
-| array with its 16 footers and taps | 6140 um2 (66.85 by 91.85 um) | drawn (`layout/array.tcl`) |
-| decoder | 1250 um2 | estimated |
-| 16 columns of precharge, sense amplifier and write driver | 2610 um2 | estimated |
-| three control drivers | 330 um2 | estimated |
-| macro without the sequencer | about 10330 um2, 40 um2 a bit | drawn array, other blocks estimated |
-| sequencer | 2025 um2 die | the flow's die area |
+Every block is drawn, and `layout/macro.tcl` assembles them by abutment.
+The areas are signoff's (`signoff/macro.toml` and each block's own
+configuration, over all layers with implants), from the drawn layouts of
+the whole run recorded in the README.
+
+| block | count | size | area |
+|---|---|---|---|
+| array with its 16 footers and taps | 1 | 66.85 by 91.85 um | 6140 um2 |
+| column (precharge, sense amplifier, write driver) | 16 | 2.2 um pitch, 97.5 um tall | 239.8 um2 each, 3456 um2 as a row |
+| decoder with its predecoders | 1 | 32.52 by 157.5 um | 5122 um2 |
+| control driver | 3 | 6.89 by 23.76 um | 163.7 um2 each |
+| macro without the sequencer | 1 | 99.13 by 191.12 um | 18944 um2, 74.0 um2 a bit |
+| sequencer | | | 2025 um2 die (the flow's die area) |
 
 The array takes 24.0 um2 a bit, with a cell of 2.2 by 5.7 um under ordinary
-logic rules. The blocks that are not drawn are estimated from their device
-sizes: each device's gate and diffusion with its contacts, (W + 0.6 um) by
-(L + 0.9 um), doubled for wiring.
+logic rules. The blocks cover 80 % of the macro's outline. The rest lies
+below the decoder's predecoders and the array's left row end, beside the
+column row, which sets the macro's height.
+
+![the whole macro](macro.png)
 
 ![left row end and four columns of rows 0 and 1](layout.png)
 
@@ -236,8 +269,9 @@ A read of word 10 from standby at tt on the extracted array (access bench,
 `make plots`): wl10 crosses half of vdd at 4.926 ns, se reaches the columns
 2.38 ns later, and q0 follows 2.744 ns after the wordline, with a least
 split of 1.272 V at se. The plot was made on the first periphery and has
-not been made again since the periphery was redesigned for standby. The
-access bench of commit c7f2df6 gives 3.057 ns and 1.277 V at tt.
+not been made again since the periphery was redesigned for standby and
+drawn. The access bench of the whole run of commit 5bcff8c, with the drawn
+blocks extracted, gives 3.455 ns and 1.388 V at tt.
 
 ![array leakage against temperature at tt](plots/leakage_temperature.png)
 
@@ -316,8 +350,11 @@ no bias keeps the access devices inside the kit's VBS range of -1.95 V at
 
 - Noise: ngspice's devices are silent in transient, and no .noise estimate
   of the sense amplifier was made.
-- The decoder, columns, control drivers and sequencer are not drawn, so
-  their areas are estimates and their wires are estimated loads.
+- The straps between the drawn blocks are in the whole macro's extraction
+  alone, which gives only the access time from standby at ss_cold; the
+  other benches join the extracted blocks' pins directly.
+- Wire resistance of every block (capacitance-only extraction), and the
+  n-well junctions, which Magic's extraction leaves out.
 - The vg strap's resistance (capacitance-only extraction); the layout note
   gives a hand estimate of its drop.
 - Retention over more than 1 ms of standby, and under disturbances other

@@ -217,7 +217,8 @@ the wordline at 50 % to the 0.6 ns of the macro's budget at ss_cold.
 | en to fg | 1.652 ns | 1.279 ns |
 | largest level on the neighbouring wordlines | 10.3 mV | |
 
-The extra time follows the drawn wires above, mostly wle_bus (84 fF, none
+The whole run recorded in the README gave the same wle to wl time. The
+extra time follows the drawn wires above, mostly wle_bus (84 fF, none
 in the schematic) and the predecode lines (20 to 28 fF against 10.5 fF).
 
 `cells/decoder.spice` holds the devices alone, as drawn. The macro, power

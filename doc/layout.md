@@ -3,7 +3,7 @@
 The array with its footers is drawn by `layout/array.tcl` in Magic from the
 kit's device generators (`magic::gencell` for nfet_01v8 and pfet_01v8) and
 joined in li1, metal1 and metal2 under the ordinary logic rules of sky130A.
-`make layout` writes `build/layout/array.gds`, which is never committed.
+`make layout` writes `build/layout/array.gds` with the other blocks and the macro, and none is ever committed.
 `signoff/array.toml` checks it against `cells/array.spice`, `cells/row.spice`
 and `cells/bitcell.spice` in DRC (Magic and KLayout), LVS and a
 capacitance-only extraction, and simulates the leakage row on the extracted

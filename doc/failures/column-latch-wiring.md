@@ -6,8 +6,9 @@ vertical tracks: about 10 fF of wire on set_n and reset_n, 4 to 8 fF on
 set, reset, state and state_b, and 4 fF on q, where the schematic has
 none. At ss_cold, se to q (one column, 0.9 V split, se from a standard
 cell) went from 0.50 ns reading a 1 and 0.68 ns reading a 0 on the
-schematic to 0.79 and 1.14 ns, against the 0.8 ns budget, and the macro's
-access time from standby at ss_cold from 3.30 to 3.93 ns. Removing the
+schematic to 0.79 and 1.14 ns, against the 0.8 ns budget, and the access
+bench's time from standby at ss_cold from 3.30 to 3.93 ns (`signoff sim`
+at ss_cold, the first drawn column with the schematic decoder and driver). Removing the
 wiring of set, reset, state and state_b in the extracted netlist alone
 brought a 0 back to 0.81 ns, so the output latch set most of it.
 
@@ -17,8 +18,9 @@ Attempts:
   line, on two tracks with six gate lines, loaded the control driver with
   198 fF against 108 fF, so the access time at ss_cold rose to 4.09 ns.
 - Mirrored pairs side by side in one band, se on one track, the latch
-  reordered (97.5 um): 0.73 and 1.03 ns, se back to 109 fF, access time
-  3.89 ns at ss_cold on the whole extracted macro.
+  reordered (97.5 um): 0.73 and 1.03 ns, se back to 109 fF. In the whole
+  run of commit 5bcff8c the access time at ss_cold is 3.819 ns (access
+  bench, every block extracted) and 3.892 ns on the whole extracted macro.
 
 Reading a 0 is still over the budget. The slow step is state_b pulled up
 through the nor's two stacked 2/0.28 um pfets, which are long for the
