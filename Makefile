@@ -42,8 +42,8 @@ cells/decoder.spice cells/decoder_schematic.spice &: cells/gen/decoder.tcl
 
 # start states of the benches: the schematic macro, the macro on the
 # extracted array (latches set for word 0, or for word 10 in the access
-# bench), the macro extracted whole, the array alone and one row, with and without its column latches,
-# and the column latches of the periphery alone
+# bench), the macro extracted whole, the array alone and one row, with and
+# without its column latches, and the column latches of the periphery alone
 $(generated)/state_macro_schematic.spice: scripts/cellstate.tcl
 	tclsh $< 16 xmacro.xarray.xr hierarchical $@ xmacro 0
 $(generated)/state_macro.spice: scripts/cellstate.tcl
@@ -73,10 +73,10 @@ $(generated)/stimulus_%.spice $(generated)/clock_%.txt: scripts/stimulus.tcl
 unit-tests: netlists
 	tclsh tests/run.tcl
 
-# the sign-off of every configuration, then the open items
-# The macro's configuration leaves cores idle in its last long runs, so the
-# drawn blocks' configurations run beside it on two cores, one after
-# another; each one's report is printed whole once all have finished.
+# The sign-off of every configuration, then the open items.
+# signoff/cahrel.toml leaves cores idle in its last long runs, so the drawn
+# blocks' configurations run beside it on two cores, one after another;
+# each one's report is printed whole once all have finished.
 big := signoff/cahrel.toml
 small := $(filter-out $(big),$(configurations))
 reports := build/reports
