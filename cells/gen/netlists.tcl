@@ -83,10 +83,10 @@ proc macro_lines {suffix {supplies 0} {array 1}} {
         append ports " vdd_decoder vss_decoder vdd_control vss_control vdd_column vss_column"
     }
     set lines [list ".subckt macro$suffix $ports" ""]
-    if {$array} {
-        lappend lines "xarray $bitlines [bus wl $rows] [bus fg $rows] vdd vss array[expr {$suffix eq "_schematic" ? $suffix : ""}]"
-    }
     set copy [expr {$suffix eq "_schematic" ? $suffix : ""}]
+    if {$array} {
+        lappend lines "xarray $bitlines [bus wl $rows] [bus fg $rows] vdd vss array$copy"
+    }
     lappend lines "xdecoder [bus a 4] en wle [bus wl $rows] [bus fg $rows] $vdd(decoder) $vss(decoder) decoder$copy" ""
 
     lappend lines "* column control lines" \
