@@ -293,6 +293,11 @@ are named by their configuration and bench.
        run their transients with KLU from a standby state that the sparse
        solver found (``scripts/two_pass.tcl``). The whole run of commit
        7f648a9 took 24.8 minutes and 178 CPU minutes, its longest run 14.6.
+       With the periphery drawn, the offset benches search from the
+       operating point and the drawn blocks' configurations run beside the
+       macro's; the runs of commits 5bcff8c and 513f872 took 197 and 203 CPU
+       minutes and 26.8 and 28.0 minutes, the longest run 16.9 and 16.5
+       (pending row cpu_budget).
      - The README's record of the whole run.
    * - S7
      - A sense amplifier pair split into 1 um fingers for a common

@@ -398,11 +398,15 @@ The whole `.ci/run` (commit 5bcff8c, clean clone, empty HOME) took 26.8
 minutes of wall time and 197 CPU minutes (11522 s user and 308 s system)
 on 8 cores, with SIGNOFF PASS for the array, column, decoder, control
 driver and macro, and SIGNOFF OPEN for `signoff/cahrel.toml` (the goal of
-macro_standby_ratio). That is within the 30 minutes of wall time and 200
-CPU minutes asked. Its longest run, the macro bench at one corner, took
-16.9 minutes, against 14.6 in the run of commit 7f648a9 (24.8 minutes and
-178 CPU minutes), because the drawn blocks' configurations share the
-machine with it. The block layouts, their DRC, LVS and extraction and the
+macro_standby_ratio). The run of commit 513f872, whose benches are the
+same, printed the same figures and took 28.0 minutes of wall time and 203
+CPU minutes (11902 s user and 292 s system), its longest run 16.5 minutes
+(retention 66.8, model 15.0 and standby 5.7 CPU minutes of it). So the
+whole run sits at the 200 CPU minutes asked, over it in one of the two
+runs, and its longest run, the macro bench at one corner, is over the
+15 minutes or so asked, against 14.6 in the run of commit 7f648a9 (24.8
+minutes and 178 CPU minutes), because the drawn blocks' configurations
+share the machine with it. Both stand on the pending list (cpu_budget). The block layouts, their DRC, LVS and extraction and the
 macro's LEF check take seconds each. The offset bench's search cut its
 100 runs from 6.7 to 1.5 CPU minutes. The block decks run only under
 `signoff sim`, since no row uses them.
