@@ -465,3 +465,10 @@ are named by their configuration and bench.
      - The decoder's schematic copy, which the macro, power and retention
        benches use, carries the drawn figures.
      - ``decoder_wordline`` in ``signoff/decoder.toml`` (0.6 ns budget).
+   * - X13
+     - The power figure named no pattern; its netlist lacks the drawn
+       columns' wiring.
+     - minor
+     - The datasheet names the pattern, and that the drawn macro with
+       every bit toggling exceeds 0.5 mW.
+     - ``power``, one pattern.

@@ -188,8 +188,8 @@ proc model::parameters {} {
     set periphery [simulate periphery_standby benches/model/periphery_standby.sp {} {periphery_pa}]
     dict set parameters periphery_pa [dict get $periphery periphery_pa]
 
-    # least cell split through the disturbance; a read error anywhere in
-    # the four cases counts as lost data
+    # least cell split at full supply 1 ms after the disturbance; a read
+    # error anywhere in the four cases counts as lost data
     dict set parameters retention_split_v [retention [simulate_retention]]
     return $parameters
 }

@@ -111,7 +111,7 @@ proc macro_lines {suffix {supplies 0} {array 1}} {
     # between them are in the macro's own extraction alone, so only the
     # schematic copy carries wire loads
     if {$suffix eq "_schematic"} {
-        lappend lines "" "* bitlines: 92 um of metal2, 21.2 fF in the extracted array"
+        lappend lines "" "* bitlines: 92 um of metal2, 21.2 fF in the extracted array, without the drawn column's wiring"
         for {set column 0} {$column < $columns} {incr column} {
             lappend lines [wire bl$column bl$column 21.2] [wire blb$column blb$column 21.2]
         }
@@ -120,7 +120,7 @@ proc macro_lines {suffix {supplies 0} {array 1}} {
             lappend lines [wire wl$row wl$row 24.5] [wire fg$row fg$row 12.5]
         }
         lappend lines "" "* wordline enable: 70 um of metal2 at 0.15 fF/um down the decoder" [wire wle wle 10.5]
-        lappend lines "" "* column control lines: 45 um of metal2 at 0.18 fF/um" \
+        lappend lines "" "* column control lines: an estimate of 45 um of metal2 at 0.18 fF/um, without the drawn columns' wiring" \
             [wire pre_n pre_n_column 8.1] [wire se se_column 8.1] [wire we we_column 8.1]
     }
     lappend lines ".ends macro$suffix"

@@ -62,7 +62,7 @@ offset rows over 20 fixed-seed mismatch samples at each corner.
 | leakage_ratio at ff_hot (stretch 0.2) | at most 0.333 | 0.055 | 0.185, ff_hot | leakage | array |
 | macro_standby_ratio: whole macro at its pins over the same with every footer on (goal 0.2) | at most 0.333 | 0.072 | 0.2505, ff_hot | standby | array, decoder, columns, control drivers |
 | standby_lines: wordline, footer gate or bitline offset in standby | at most 10 mV | 0.14 nV | 0.21 uV, sf_hot | standby | array, decoder, columns, control drivers |
-| power, reads and writes alternating at 50 MHz | at most 0.5 mW | 0.310 mW | tt only | power | none (schematic copies) |
+| power, reads and writes alternating at 50 MHz: words 3, 12, 5 and 10 written with checkerboard words and read back, d turned as en falls | at most 0.5 mW | 0.310 mW | tt only | power | none (schematic copies without the drawn columns' wiring) |
 | model_agreement: model against two transistor reads, wordline to data | at most 15 % | 5.82 % | 6.31 %, ss_cold | model | all four in the reads and block runs, a schematic row for leakage |
 | sequencer_bench: failed checks, 10,016 accesses | 0 | 0 | tt only | sequencer | model |
 | sequencer_reset: outputs unknown after reset (Icarus) | 0 | 0 | tt only | sequencer | none |
@@ -307,22 +307,25 @@ must hold rst_n low from the start of the run.
 | column | `cells/column.spice` | one precharge, sense amplifier and write driver on a bitline pair, drawn by `layout/column.tcl` |
 | ctrl_driver | `cells/ctrl_driver.spice` | four inverters up to 9/20 um, drawn by `layout/ctrl_driver.tcl` |
 | macro | `cells/macro.spice` | instances of the drawn blocks, assembled by `layout/macro.tcl` (access, march_ends, standby, model) |
-| macro_schematic | `cells/macro_schematic.spice`, `cells/array_schematic.spice`, `cells/decoder_schematic.spice`, `cells/ctrl_driver_schematic.spice` | the same on schematic copies of the array, decoder and control driver that carry their wire loads, with the column's three blocks (macro, power) |
+| macro_schematic | `cells/macro_schematic.spice`, `cells/array_schematic.spice`, `cells/decoder_schematic.spice`, `cells/ctrl_driver_schematic.spice` | the same on schematic copies of the array, decoder and control driver that carry their wire loads, with the column's three blocks, which carry no wiring of the drawn column and 8.1 fF estimates on its control lines (macro, power) |
 
 The row, array and macro netlists and their schematic copies are typed by
-`cells/gen/netlists.tcl`, the decoder and its copy by `cells/gen/decoder.tcl`,
-and each is committed beside its generator. Once a block was drawn its own
-wires left its netlist, since LVS refuses ideal elements. The schematic
-copies (`array_schematic` with `row_schematic` and `bitcell_schematic`,
-`decoder_schematic`, `ctrl_driver_schematic`) keep them as cw_* capacitors
-at the values that extraction found, under names that signoff's extraction
-never replaces. The macro and power benches use them, and the retention
-bench takes one `row_schematic` with its bitline and line loads from the
-extracted array, with the decoder's and the drivers' copies. The straps
-between the drawn blocks are in the whole macro's extraction alone
-(`signoff/macro.toml`); `cells/macro.spice` joins the blocks' pins
-directly. Every wire load is written
-`{C*wire}`, and the crossings move the parameter wire by 15 %.
+`cells/gen/netlists.tcl`, the decoder and its copy by
+`cells/gen/decoder.tcl`, and each is committed beside its generator. Once a
+block was drawn its own wires left its netlist, since LVS refuses ideal
+elements. The schematic copies (`array_schematic` with `row_schematic` and
+`bitcell_schematic`, `decoder_schematic`, `ctrl_driver_schematic`) keep them
+as cw_* capacitors at the values that extraction found, under names that
+signoff's extraction never replaces. The column's three blocks in
+`macro_schematic` carry no wiring of the drawn column: its control lines
+carry 8.1 fF estimates, not the values that extraction found, and its
+bitlines the array's wiring alone. The macro and power benches use these
+copies, and the retention bench takes one `row_schematic` with its bitline
+and line loads from the extracted array, with the decoder's and the drivers'
+copies. The straps between the drawn blocks are in the whole macro's
+extraction alone (`signoff/macro.toml`); `cells/macro.spice` joins the
+blocks' pins directly. Every wire load is written `{C*wire}`, and the
+crossings move the parameter wire by 15 %.
 
 The pull-up is drawn long because a 0.42/0.15 um pfet_01v8 leaks about four
 orders of magnitude more than a 0.5 um one at full drain voltage in this

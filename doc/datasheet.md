@@ -87,7 +87,7 @@ are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff, 1.98 V,
 100 C), fs_cold (slow n, fast p, 1.62 V, 0 C) and sf_hot (fast n, slow p,
 1.98 V, 100 C).
 
-| corner | access time, wl to q | split at se | offset sigma | split over sigma | least cell split through the disturbance | standby vg before the wake | model agreement |
+| corner | access time, wl to q | split at se | offset sigma | split over sigma | least cell split 1 ms after the disturbance, at full supply | standby vg before the wake | model agreement |
 |---|---|---|---|---|---|---|---|
 | tt | 3.455 ns | 1.388 V | 14.54 mV | 95.5 | 1.402 V | 0.398 V | 5.82 % |
 | ss_cold | 3.819 ns | 1.259 V | 12.92 mV | 97.5 | 1.221 V | 0.399 V | 6.31 % |
@@ -105,9 +105,10 @@ schematic). The drawn column's own offset, mean and three sigma about it,
 lies within -36.0 and +34.3 mV at every corner (`signoff/column.toml`), and
 the whole extracted macro reads from standby in 3.892 ns at ss_cold
 (`signoff/macro.toml`). The least cell split and the vg
-come from one schematic row with the extracted bitline loads, through a
-supply droop to 1.46 V and 100 mV ground bounce and 1 ms of standby
-(retention bench), over both patterns and both starts. Every function, march
+come from one schematic row with the extracted bitline loads, taken at full
+supply five clocks before the wake, 1 ms after a supply droop to 1.46 V with
+100 mV ground bounce (retention bench), over both patterns and both starts;
+during the droop and bounce the split is lower. Every function, march
 and retention run read 0 errors at every corner, in all 100 mismatch samples
 of the retention bench too.
 
@@ -124,8 +125,14 @@ with its extracted loads times sixteen (model bench's block run):
 
 On the extracted array at ff_hot the leakage bench gives a ratio of 0.1853
 (limit 0.333, stretch 0.2). Supply power with reads and writes alternating
-at 50 MHz at tt is 0.310 mW (power bench, schematic copies of every block,
-limit 0.5 mW).
+at 50 MHz at tt is 0.310 mW (power bench on the schematic macro,
+`macro_schematic`, limit 0.5 mW) for one pattern: words 3, 12, 5 and 10 each
+written with its checkerboard word and read back, every d pin turned to its
+complement as en falls, averaged over the eight accesses. The power bench's
+netlist carries none of the drawn columns' wiring (the column control lines
+carry 8.1 fF estimates and the bitlines the array's wiring alone), so the
+drawn macro draws more for the same pattern, and with every data, cell and q
+bit toggling on each access it exceeds the 0.5 mW limit.
 
 ## Standby by block
 
